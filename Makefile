@@ -1,0 +1,47 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+VIN ?= 0.2113
+CORNER ?= tt_1v20_27
+SEEDS ?= 40
+
+.PHONY: all netlists rtl convert levels mc array snr test unit signoff clean
+
+all: netlists rtl
+
+# NETLISTS
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd $(@D) && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) $(CURDIR)/$<
+	@test -s $@
+
+# SEQUENCER
+# The d_cosim instance loads this file by name, without an ending.
+rtl: build/rtl/measeg_seq_cosim
+
+build/rtl/measeg_seq_cosim: rtl/measeg_seq.sv rtl/measeg_seq_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# USER TARGETS
+convert: all
+	tclsh tcl/convert.tcl $(VIN) $(CORNER)
+
+levels mc array snr:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# TESTS
+unit: all
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: unit signoff
+
+clean:
+	rm -rf build

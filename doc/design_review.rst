@@ -1,0 +1,78 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases
+came later from a reading of the plan and the specification. Each fault below is kept with its failing
+case, its severity, the fix, and the test or run that covers it. "Pending" names a part that is not
+built yet and stands in signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The common offset was the mean error of all 255 levels. A 1 mV buffer offset moves only the step
+       levels, so removing that mean left the sign level and segment 0 off by 1.6 steps.
+     - serious
+     - The common offset is the mean shift of the sign level and the fourteen segment starts, which only
+       the comparator and the segment array set.
+     - tcltest cases in tests/levels.test (uniform and buffer-shaped shifts in both signs). model_levels
+       over 40 samples at both slow corners is pending with the model.
+   * - 2
+     - common_offset_uv was signed against a max-only limit, so a negative mean passed by sign alone.
+     - serious
+     - The figure is the size of the mean.
+     - tests/levels.test: +80 uV and -80 uV tables both give 80.
+   * - 3
+     - Buffer reset closed in slot 11 with CX(j+1) still on BUFO, making a follower into CX128 at lower
+       phase margin.
+     - serious
+     - CX(j+1) leaves BUFO on clock 0 of slot 11 and the reset closes on clock 1.
+     - tests/seq_tb.sv checks every clock that no CX group is on BUFO while the reset is closed.
+       buf_loop prints the worse of the step loop and the reset follower at four corners.
+   * - 4
+     - The gain stage in reset is a feedback amplifier with no stability row.
+     - serious
+     - Locked row gs_stability.
+     - gs_loop at four corners.
+   * - 5
+     - comp_noise left out the double sampling and the gain-stage reset kT/C.
+     - serious
+     - vn_in_uv adds the shaped compare-phase noise and the stored reset sample. TOP's own sampled
+       noise is printed apart as vn_sample_uv.
+     - comp_noise at ss_1v08_85 prints each part and the sum.
+   * - 6
+     - Block limits together (6 mV buffer, 150 uV comparator) spend 338 uV against the 294 uV margin
+       of the (3,2,-) input.
+     - serious
+     - The targets (3 mV, 50 uV) carry the codes row.
+     - convert8 at four corners. The margin printout of make levels is pending with the model.
+   * - 7
+     - No CPU budget for sign-off.
+     - risk
+     - Decks start from .ic, long benches set minutes, faults aim at short benches.
+     - doc/cpu_time.md records one frame at ss_1v08_m40 and each bench's time from a full run.
+   * - 8
+     - make snr at exactly 1 kHz visits only eight sample phases.
+     - degrades
+     - Sweep the start phase and also run 1020 Hz.
+     - Pending with make snr.
+   * - 9
+     - VIN of make convert had three readings.
+     - degrades
+     - VIN is x in volts from VCM, and a size over 0.3 V is refused.
+     - tests/convert.test: VIN=0.35 and CORNER=nokit are refused. make convert VIN=0.2113 prints
+       (7,6,+).
+   * - 10
+     - Small numbers: PMOS tail headroom and the least MIM.
+     - minor
+     - Preamp at an eighth of the plan's current density, Cu of 68 fF.
+     - comp_step at ss_1v08_m40. Cu is set in xschem/seg_caps.sch.

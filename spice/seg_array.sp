@@ -1,0 +1,87 @@
+* Segment array: CX1..CX128 and CXH on TOP, bottom-plate switches per group
+* Enables per group n: INn to VIN, CMn to VCM, RPn to VRP, RNn to VRN, BFn to BUFO (none for CXH)
+
+.subckt seg_array TOP VIN VCM VRP VRN BUFO
++ IN1 CM1 RP1 RN1 BF1 IN2 CM2 RP2 RN2 BF2 IN4 CM4 RP4 RN4 BF4 IN8 CM8 RP8 RN8 BF8
++ IN16 CM16 RP16 RN16 BF16 IN32 CM32 RP32 RN32 BF32 IN64 CM64 RP64 RN64 BF64
++ IN128 CM128 RP128 RN128 BF128 INH CMH RPH RNH VDD VSS
+
+* CAPACITORS
+xcaps TOP B1 B2 B4 B8 B16 B32 B64 B128 BH seg_caps
+
+* SWITCHES, GROUP 1
+xi1 IN1 B1 VIN VDD VSS tgate
+xc1 CM1 B1 VCM VDD VSS tgate
+xp1 RP1 B1 VRP VDD VSS tgate
+xn1 RN1 B1 VRN VDD VSS tgate
+xb1 BF1 B1 BUFO VDD VSS tgate
+
+* GROUP 2
+xi2 IN2 B2 VIN VDD VSS tgate
+xc2 CM2 B2 VCM VDD VSS tgate
+xp2 RP2 B2 VRP VDD VSS tgate
+xn2 RN2 B2 VRN VDD VSS tgate
+xb2 BF2 B2 BUFO VDD VSS tgate
+
+* GROUP 4
+xi4 IN4 B4 VIN VDD VSS tgate
+xc4 CM4 B4 VCM VDD VSS tgate
+xp4 RP4 B4 VRP VDD VSS tgate
+xn4 RN4 B4 VRN VDD VSS tgate
+xb4 BF4 B4 BUFO VDD VSS tgate
+
+* GROUP 8
+xi8 IN8 B8 VIN VDD VSS tgate
+xc8 CM8 B8 VCM VDD VSS tgate
+xp8 RP8 B8 VRP VDD VSS tgate
+xn8 RN8 B8 VRN VDD VSS tgate
+xb8 BF8 B8 BUFO VDD VSS tgate
+
+* GROUP 16
+xi16 IN16 B16 VIN VDD VSS tgate
+xc16 CM16 B16 VCM VDD VSS tgate
+xp16 RP16 B16 VRP VDD VSS tgate
+xn16 RN16 B16 VRN VDD VSS tgate
+xb16 BF16 B16 BUFO VDD VSS tgate
+
+* GROUP 32
+xi32 IN32 B32 VIN VDD VSS tgate
+xc32 CM32 B32 VCM VDD VSS tgate
+xp32 RP32 B32 VRP VDD VSS tgate
+xn32 RN32 B32 VRN VDD VSS tgate
+xb32 BF32 B32 BUFO VDD VSS tgate
+
+* GROUP 64
+xi64 IN64 B64 VIN VDD VSS tgate
+xc64 CM64 B64 VCM VDD VSS tgate
+xp64 RP64 B64 VRP VDD VSS tgate
+xn64 RN64 B64 VRN VDD VSS tgate
+xb64 BF64 B64 BUFO VDD VSS tgate
+
+* GROUP 128
+xi128 IN128 B128 VIN VDD VSS tgate
+xc128 CM128 B128 VCM VDD VSS tgate
+xp128 RP128 B128 VRP VDD VSS tgate
+xn128 RN128 B128 VRN VDD VSS tgate
+xb128 BF128 B128 BUFO VDD VSS tgate
+
+* ZERO SHIFT
+xih INH BH VIN VDD VSS tgate
+xch CMH BH VCM VDD VSS tgate
+xph RPH BH VRP VDD VSS tgate
+xnh RNH BH VRN VDD VSS tgate
+
+* WIRE LOADS
+* Bottom plates carry the Metal5 plate's substrate capacitance, about 4% of the
+* MIM, plus routing; TOP carries its routing and the switch diffusions sit in the devices.
+xwt TOP VSS cparasitic C=150f
+xw1 B1 VSS cparasitic C=10f
+xw2 B2 VSS cparasitic C=12f
+xw4 B4 VSS cparasitic C=18f
+xw8 B8 VSS cparasitic C=30f
+xw16 B16 VSS cparasitic C=55f
+xw32 B32 VSS cparasitic C=100f
+xw64 B64 VSS cparasitic C=200f
+xw128 B128 VSS cparasitic C=390f
+xwh BH VSS cparasitic C=5f
+.ends
