@@ -28,15 +28,14 @@ build/rtl/measeg_seq_cosim: rtl/measeg_seq.sv rtl/measeg_seq_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # USER TARGETS
-convert: all
-	tclsh tcl/convert.tcl $(VIN) $(CORNER)
-
-levels mc array snr:
+convert levels mc array snr:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 # TESTS
 unit: all
-	tclsh tests/all.tcl
+	@mkdir -p build/unit
+	iverilog -g2012 -o build/unit/seq_tb rtl/measeg_seq.sv rtl/measeg_seq_cosim.sv tests/seq_tb.sv
+	vvp -n build/unit/seq_tb
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

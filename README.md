@@ -44,9 +44,9 @@ make convert VIN=0.2113 CORNER=tt_1v20_27
 make test
 ```
 
-`make convert` builds the netlists and the sequencer and runs one conversion of the whole IP in ngspice.
-VIN is the input's offset from VCM in volts. It prints the code (S, L, V and the octet) and the final
-top-plate residue. `make test` runs the Tcl and sequencer tests and then `signoff run` on every
+`make convert` is meant to run one conversion of the whole IP in ngspice, with VIN as the input's offset
+from VCM in volts, and print the code and the final top-plate residue. The comparator, step buffer and
+step array are not built yet, so it stops with an error for now. This is listed in signoff/pending. `make test` runs the sequencer's self-checking bench in Icarus and then `signoff run` on every
 configuration in signoff/.
 
 The project needs the machine's `signoff` command, which judges every row of the specification. Only a
