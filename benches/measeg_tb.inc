@@ -24,11 +24,19 @@ vrn0 vrn0 0 {vcm-vr}
 rrn vrn0 vrn 50
 
 * CLOCK AND RESET
-vclk clk 0 pulse(0 {vdd} {tclk/2} 150p 150p {tclk/2-150p} {tclk})
-vrst rst_n 0 pwl(0 0 {trst-tclk/4} 0 {trst-tclk/4+150p} {vdd})
+* Reset is released in a low half of the clock, so the rising edge at
+* trst + tclk/2 starts slot 0, clock 0.
+vclk clk_source 0 pulse(0 {vdd} {tclk/2} 150p 150p {tclk/2-150p} {tclk})
+rclk clk_source clk 100
+cclk clk 0 5f
+vrst rst_source 0 pwl(0 0 {trst-tclk/4} 0 {trst-tclk/4+150p} {vdd})
+rrst rst_source rst_n 100
+crst rst_n 0 5f
 
 * SEQUENCER
-.model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+* One threshold: with a dead band the bridge outputs unknown between its levels,
+* and the logic counts both 0 to X and X to 1 as a rising clock edge.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p)
 * Ports in the order of one vector, most significant bit first
 .model sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/measeg_seq_cosim"])
@@ -65,3 +73,8 @@ xcore vdd 0 vin vcm vrp vrn ibias
 * OCTET
 * Read back from the sequencer's PCM outputs as one number for the measures.
 bpcm pcm 0 v={(v(pcm7)>vdd/2)*128+(v(pcm6)>vdd/2)*64+(v(pcm5)>vdd/2)*32+(v(pcm4)>vdd/2)*16+(v(pcm3)>vdd/2)*8+(v(pcm2)>vdd/2)*4+(v(pcm1)>vdd/2)*2+(v(pcm0)>vdd/2)}
+
+* FRAME TIMING
+* The clock on which PCM_VALID first rises must be 176 of the first frame.
+.meas tran valid_time when v(pcm_valid)={vdd/2} rise=1
+.meas tran valid_clock param='(valid_time-trst)/tclk-0.5'

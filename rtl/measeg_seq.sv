@@ -171,8 +171,11 @@ module measeg_seq (
                 BRST <= brst_target;
             end
 
-            AZ     <= (slot < 4'd2) || (slot == 4'd2 && cycle < 4'd13);
-            GSR    <= (slot < 4'd2) || (slot == 4'd2 && cycle < 4'd14);
+            // Release order: gain-stage reset on clock 13, autozero on clock 14
+            // (the sampling instant), VIN on clock 15, so TOP never floats while
+            // the gain stage still stores its threshold.
+            GSR    <= (slot < 4'd2) || (slot == 4'd2 && cycle < 4'd13);
+            AZ     <= (slot < 4'd2) || (slot == 4'd2 && cycle < 4'd14);
             STROBE <= (slot >= 4'd3) && (slot <= 4'd10) && (cycle == 4'd13 || cycle == 4'd14);
 
             // Decisions

@@ -16,7 +16,9 @@ xstep SUM BUFO VCM VRP VRN Y1C Y1P Y1N Y2C Y2P Y2N Y4C Y4P Y4N Y8C Y8P Y8N VDD V
 
 xbuf SUM BUFO VCM BRST IBB VDD VSS step_buffer
 
-xcomp TOP VCM AZ GSR STROBE DEC IBC VDD VSS comparator
+* The acquisition capacitance follows the VIN switches of CX128, which open on
+* clock 15 of slot 2, one clock after the autozero switch.
+xcomp TOP VCM AZ GSR IN128 STROBE DEC IBC VDD VSS comparator
 
 xbias IBIAS IBC IBB VDD VSS bias
 

@@ -207,10 +207,18 @@ module seq_tb;
                 fail(case_index, "a CX group reaches BUFO in the clock that BRST opens");
 
             // Acquisition
-            if (out[57] != (slot < 2 || (slot == 2 && cycle < 13)))
+            if (out[57] != (slot < 2 || (slot == 2 && cycle < 14)))
                 fail(case_index, "AZ out of place");
-            if (out[58] != (slot < 2 || (slot == 2 && cycle < 14)))
+            if (out[58] != (slot < 2 || (slot == 2 && cycle < 13)))
                 fail(case_index, "GSR out of place");
+
+            // Release order: GSR, then AZ, then VIN, one clock apart
+            if (!out[58] && previous[58] && !(out[57] && sin_of(out) != 0))
+                fail(case_index, "GSR opens after AZ or VIN");
+            if (!out[57] && previous[57] && (out[58] || sin_of(out) == 0))
+                fail(case_index, "AZ opens out of order with GSR and VIN");
+            if (sin_of(out) == 0 && sin_of(previous) != 0 && (out[57] || out[58]))
+                fail(case_index, "VIN opens before AZ or GSR");
             if ((sin_of(out) != 0) != ((slot == 0 && cycle >= 3) || slot == 1 || (slot == 2 && cycle < 15)))
                 fail(case_index, "SIN out of place");
             if (sin_of(out) != 0 && sin_of(out) != 9'h1ff)
