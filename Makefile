@@ -7,7 +7,7 @@ VIN ?= 0.2113
 CORNER ?= tt_1v20_27
 SEEDS ?= 40
 
-.PHONY: all netlists rtl convert levels mc array snr test unit signoff clean
+.PHONY: all netlists rtl convert levels mc array snr test unit tcltest signoff clean
 
 all: netlists rtl
 
@@ -28,7 +28,12 @@ build/rtl/measeg_seq_cosim: rtl/measeg_seq.sv rtl/measeg_seq_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # USER TARGETS
-convert levels mc array snr:
+convert:
+	@tclsh tcl/convert.tcl -check "$(VIN)" "$(CORNER)"
+	@$(MAKE) --no-print-directory all
+	@tclsh tcl/convert.tcl "$(VIN)" "$(CORNER)"
+
+levels mc array snr:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 # TESTS
@@ -40,7 +45,10 @@ unit: all
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit signoff
+tcltest:
+	tclsh tests/all.tcl
+
+test: unit tcltest signoff
 
 clean:
 	rm -rf build

@@ -77,4 +77,5 @@ bpcm pcm 0 v={(v(pcm7)>vdd/2)*128+(v(pcm6)>vdd/2)*64+(v(pcm5)>vdd/2)*32+(v(pcm4)
 * FRAME TIMING
 * The clock on which PCM_VALID first rises must be 176 of the first frame.
 .meas tran valid_time when v(pcm_valid)={vdd/2} rise=1
-.meas tran valid_clock param='(valid_time-trst)/tclk-0.5'
+.meas tran trst_s param='trst'
+.meas tran tclk_s param='tclk'
