@@ -86,7 +86,8 @@ meas tran top_b find v(top) at=$&tk
 let alpha = (top_ha-top_a)/0.3
 let overdrive_a_uv = (top_aza-top_a)*1e6
 let overdrive_b_uv = (top_b-top_azb)*1e6
-meas tran idd avg i(vdd) from=$&tha to=$&tsa
+* supply current at balance, in the first acquisition
+meas tran idd avg i(vdd) from=0.2u to=0.9u
 let idd_ua = -idd*1e6
 
 * earliest strobe after which every decision is right, polarity A wants DEC high

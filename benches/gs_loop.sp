@@ -50,7 +50,7 @@ let c = v(xi.gfb)
 let t = (c*b-d-d*d)/(d*d-c*b)
 let mag = abs(t)
 let phase = 180/pi*cph(t)
-let dc_db = db(mag[0])
+let dc_db = db(mag[0]+1e-12)
 
 let phu = -360
 let fu = 0

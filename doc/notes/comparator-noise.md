@@ -1,0 +1,60 @@
+# Comparator noise
+
+comp_noise prints vn_in_uv, the root-sum of three parts referred to TOP, each integrated from 2 kHz.
+At ss_1v08_85 (schematic) it gives 17.6 uV against the specification's 16 uV, so the row stays open.
+
+| part | ss_1v08_85 | tt_1v20_27 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|
+| vn_compare_uv | 6.4 | 4.6 | 4.9 | 3.5 |
+| vn_az_uv | 16.3 | 15.8 | 10.2 | 13.4 |
+| vn_stored_uv | 2.2 | 1.5 | 1.6 | 1.2 |
+| vn_in_uv | 17.6 | 16.5 | 11.4 | 13.9 |
+| vn_sample_uv (apart) | 14.5 | 7.9 | 17.2 | 4.5 |
+
+The row is judged at ss_1v08_85 only. The other columns are from the same deck, for reference.
+
+## Integration band
+
+The compare-phase part and the stored part are band-limited by the preamplifier and the gain stage.
+The part held on TOP is limited by the autozero loop (unity gain near 0.5 MHz) and by the autozero
+switch into the 18.6 pF on TOP. Above 10 MHz, .noise still shows a flat floor at TOP that comes in
+through capacitances (the pair's gate, the array's bottom plates), and integrating it to 1 GHz
+doubles vn_az_uv and quadruples vn_sample_uv. That part moves TOP's voltage but carries no charge
+through the open switch, so it is not held. We integrate every part from 2 kHz to 10 MHz.
+
+## Why vn_az_uv stops near 16 uV
+
+With the preamplifier output tied to TOP through the switch resistance R, and a capacitance Ca on the
+output, the switch's own thermal noise leaves kT Ca / (Ct (Ct + Ca)) on TOP (Ct is TOP's 18.6 pF),
+whatever R and the preamplifier's gm are. The amplifier's own part falls as n_f kT / (Ct + Ca). The
+82 pF acquisition capacitor therefore trades one for the other. The sum falls with Ca only while n_f is
+above 1, and tends to kT/Ct, 16 uV at 85 C. The plan's figure of about 10 uV left the switch out.
+
+Flicker noise of the input pair is the other large term. In attempt 5 it was 6 uV per device at
+96 um2 each, larger than the pair's thermal part.
+
+## Attempts
+
+All runs are comp_noise at ss_1v08_85, schematic.
+
+| attempt | change | vn_compare_uv | vn_az_uv | vn_in_uv |
+|---|---|---|---|---|
+| 1 | first leaves, integrated to 1 GHz | 17.0 | 29.3 | 34.0 |
+| 2 | band 2 kHz to 10 MHz, as above | 16.7 | 18.2 | 24.9 |
+| 3 | 2.9 pF on the preamplifier output | 11.1 | 18.4 | 21.7 |
+| 4 | mirror 8u/8u for lower gm and flicker | 9.1 | 17.6 | 19.9 |
+| 5 | 6 pF on the output, Ca 164 pF | 7.8 | 17.1 | 18.9 |
+| 6 | pair doubled to 640 um, Ca back to 82 pF | 5.4 | 16.4 | 17.5 |
+| 7 | output back to 2.9 pF, kept | 6.4 | 16.3 | 17.6 |
+
+Attempt 7 gave up 0.1 uV to get back resolve time: with 6 pF, comp_step at ss_1v08_m40 printed 99
+for one polarity, because the output recovers from near the supply too slowly. Without the
+acquisition capacitor vn_az_uv was 23.6 uV (attempt 6 with ACQ held open).
+
+## What would close it
+
+- A lower noise factor in the part held on TOP. The switch floor assumes n_f near 1, so the pair alone
+  has to fall well below the switch, for example with a larger pair, at a cost in gate current
+  (see the note Comparator threshold hold) and in alpha.
+- An upper clamp on the preamplifier output, so that a larger output capacitance no longer costs
+  resolve time.

@@ -1,0 +1,66 @@
+# Comparator
+
+The comparator is a PMOS-input preamplifier autozeroed onto TOP, an AC-coupled cascode gain stage
+reset to its own trip point, a level shift and a StrongARM latch. spice/comparator.sp holds the block
+over three leaves (preamp, gain_stage, latch) and the shared switch leaf for the acquisition
+capacitor. A second subcircuit, comparator_loops, brings both feedback loops out as port pairs so that
+az_loop and gs_loop can open them. comparator closes them.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| TOP | analog | the segment array's top plate, the preamplifier's inverting input |
+| VCM | analog | 0.55 V reference, the preamplifier's other input and the hold level of the switch middles |
+| AZ | logic in | autozero switch, preamplifier output to TOP, closed while high |
+| GSR | logic in | gain-stage reset, closed while high |
+| ACQ | logic in | puts the 82 pF acquisition capacitor on the preamplifier output while high |
+| STROBE | logic in | latch decides on the rising edge and holds while high |
+| DEC | logic out | 1 when TOP is below its autozero level, held while STROBE is high |
+| IBC | analog | 10 uA sunk by the bias leaf, taken through a PMOS diode to VDD |
+| VDD, VSS | supply | |
+
+Every logic input drives an inverter pair inside its leaf before it reaches a switch gate.
+
+## Design
+
+- Preamplifier. A 640 um PMOS pair (10u/0.3u, 64 each side) in weak inversion with its bulk at its
+  source, on a 40 uA tail, with an 8u/8u NMOS mirror. Its gain is 36 to 40 dB. A follower clamp keeps
+  the output above about 0.3 V. The output carries 2.9 pF, which narrows the compare-phase noise band.
+- Autozero switch. Two series CMOS halves (2u each side), with the middle node pulled to VCM by a
+  small NMOS once both halves have opened, so that no open end on TOP sees a rail.
+- Acquisition capacitor. 82 pF of cap_cmim on the output through the tgate leaf, until clock 15.
+- Gain stage. 1.19 pF coupling and 0.80 pF to ground, so that G moves 0.6 of the preamplifier output
+  and stays 0.2 V inside the rails. A 4u/0.13u NMOS input with a cascode and a 10 uA PMOS load, reset
+  through a T switch whose middle is held at the replica's trip point while open.
+- Replica. A copy of the gain stage with its input tied to its output gives GREF, the trip point that
+  the latch compares GO against.
+- Level shift and latch. NMOS followers move GO and GREF down for a PMOS-input StrongARM, and keep its
+  kick off the gain stage. An inverter drives DEC, and a dummy inverter loads the other latch side.
+
+## Results
+
+All figures are schematic, from signoff sim on each bench at each corner.
+
+| figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
+|---|---|---|---|---|---|
+| comp_step.t_resolve_us | 1.05 | 1.15 | 1.4 | 0.6 | 2.0 max |
+| comp_step.idd_ua, at balance | 110.6 | 100.3 | 102.3 | 121.8 | |
+| comp_step.alpha | 0.925 | 0.935 | 0.933 | 0.916 | |
+| az_loop.pm_deg | 82.2 | 89.3 | 81.6 | 84.9 | 60 min |
+| gs_loop.pm_deg | 90.7 | 81.6 | 88.8 | 90.3 | 60 min |
+| comp_noise.vn_in_uv | 16.5 | 11.4 | 17.6 | 13.9 | 16 max at ss_1v08_85 |
+
+comp_hold on the ff corner at 85 C prints drift_uv = 352 uV at 1.08 V and 308 uV at 1.32 V against
+the project's 50 uV. The misses are in the notes Comparator noise and Comparator threshold hold.
+
+comp_step moves the strobe every 50 ns after the step and takes the earliest strobe after which every
+decision is right. The step comes 2 us into a state with TOP 0.3 V away, and each polarity has its own
+acquisition. It also prints the overdrive as it reached TOP (overdrive_a_uv, overdrive_b_uv), which
+the preamplifier's gate current moves from 37 uV by up to 80 uV.
+
+## Planted fault
+
+The planted fault gs_reset_on_cascode ties the gain-stage reset switch to the cascode node instead of
+the stage output. Applied to a copy of the tree and rebuilt, gs_loop at tt_1v20_27 printed
+pm_deg = -180 (no unity crossing) where the clean tree prints 90.7.
