@@ -10,8 +10,10 @@
 .param trelb={tacq+3u}
 .param thb={trelb+3*tclk}
 .param tsb={thb+2u}
-* Bottom-plate offset for 37 uV at TOP with alpha no lower than 0.96
-.param delta=38.5u
+* Bottom-plate offsets of each polarity. A first run finds what reaches TOP, and a second
+* run corrects them to 37 uV there.
+.param delta_a=38.5u
+.param delta_b=38.5u
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -46,9 +48,9 @@ rst st0 strobe 100
 * Sampled at VCM. Polarity A holds TOP 0.3 V high for 2 us and steps to 37 uV below the
 * autozero level, polarity B the mirror.
 vbot bot0 0 pwl(0 {vcm}
-+ {tha} {vcm} {tha+1n} {vcm+0.3-delta} {tsa} {vcm+0.3-delta} {tsa+1n} {vcm-delta}
-+ {tacq} {vcm-delta} {tacq+1n} {vcm}
-+ {thb} {vcm} {thb+1n} {vcm-0.3+delta} {tsb} {vcm-0.3+delta} {tsb+1n} {vcm+delta})
++ {tha} {vcm} {tha+1n} {vcm+0.3-delta_a} {tsa} {vcm+0.3-delta_a} {tsa+1n} {vcm-delta_a}
++ {tacq} {vcm-delta_a} {tacq+1n} {vcm}
++ {thb} {vcm} {thb+1n} {vcm-0.3+delta_b} {tsb} {vcm-0.3+delta_b} {tsb+1n} {vcm+delta_b})
 rbot bot0 bot 50
 xcaps top bot bot bot bot bot bot bot bot bot seg_caps
 xwtop top 0 cparasitic C=150f
@@ -60,32 +62,62 @@ xwdec dec 0 cparasitic C=20f
 .control
 set num_threads=1
 save v(top) v(dec) i(vdd) v(bot0) v(vdd) v(vcm0)
-tran 2n 16.4u
 
-* step instants, taken from the bottom-plate drive
-meas tran vddv find v(vdd) at=0
-meas tran vcmv find v(vcm0) at=0
-let level = vcmv+0.15
-meas tran tha when v(bot0)=$&level rise=1
-meas tran tsa when v(bot0)=$&level fall=1
-let level = vcmv-0.15
-meas tran thb when v(bot0)=$&level fall=1
-meas tran tsb when v(bot0)=$&level rise=1
+* Three runs. The preamplifier's gate current moves TOP during the 2 us before each step, and
+* its output pulls TOP back through the pair's gate-drain capacitance, so the overdrive that
+* reaches TOP is found by a secant search on each polarity's offset.
+let pass = 1
+set da0 = 38.5e-6
+set db0 = 38.5e-6
+while pass < 4
+  tran 2n 16.4u
 
-* levels and overdrive, each against its own autozero level
-let tk = tha-10n
-meas tran top_aza find v(top) at=$&tk
-let tk = thb-10n
-meas tran top_azb find v(top) at=$&tk
-let tk = tsa-10n
-meas tran top_ha find v(top) at=$&tk
-let tk = tsa+2u
-meas tran top_a find v(top) at=$&tk
-let tk = tsb+2u
-meas tran top_b find v(top) at=$&tk
-let alpha = (top_ha-top_a)/0.3
-let overdrive_a_uv = (top_aza-top_a)*1e6
-let overdrive_b_uv = (top_b-top_azb)*1e6
+  * step instants, taken from the bottom-plate drive
+  meas tran vddv find v(vdd) at=0
+  meas tran vcmv find v(vcm0) at=0
+  let level = vcmv+0.15
+  meas tran tha when v(bot0)=$&level rise=1
+  meas tran tsa when v(bot0)=$&level fall=1
+  let level = vcmv-0.15
+  meas tran thb when v(bot0)=$&level fall=1
+  meas tran tsb when v(bot0)=$&level rise=1
+
+  * levels and overdrive, each against its own autozero level
+  let tk = tha-10n
+  meas tran top_aza find v(top) at=$&tk
+  let tk = thb-10n
+  meas tran top_azb find v(top) at=$&tk
+  let tk = tsa-10n
+  meas tran top_ha find v(top) at=$&tk
+  let tk = tsa+2u
+  meas tran top_a find v(top) at=$&tk
+  let tk = tsb+2u
+  meas tran top_b find v(top) at=$&tk
+  let alpha = (top_ha-top_a)/0.3
+  let overdrive_a_uv = (top_aza-top_a)*1e6
+  let overdrive_b_uv = (top_b-top_azb)*1e6
+
+  * offsets for the next run, carried as variables since each run is a new plot
+  if pass = 1
+    set oa0 = $&overdrive_a_uv
+    set ob0 = $&overdrive_b_uv
+    let next_a = $da0 + (37 - overdrive_a_uv) * 1e-6 / alpha
+    let next_b = $db0 + (37 - overdrive_b_uv) * 1e-6 / alpha
+    set da1 = $&next_a
+    set db1 = $&next_b
+  end
+  if pass = 2
+    let next_a = $da1 + (37 - overdrive_a_uv) * ($da1 - $da0) / (overdrive_a_uv - $oa0)
+    let next_b = $db1 + (37 - overdrive_b_uv) * ($db1 - $db0) / (overdrive_b_uv - $ob0)
+  end
+  if pass < 3
+    alterparam delta_a = $&next_a
+    alterparam delta_b = $&next_b
+    reset
+  end
+  let pass = pass+1
+end
+
 * supply current at balance, in the first acquisition
 meas tran idd avg i(vdd) from=0.2u to=0.9u
 let idd_ua = -idd*1e6

@@ -28,8 +28,8 @@ switches. Single-device op runs at ff 85 C show it:
 On TOP's 18.6 pF, 0.4 nA for 82.9 us is 1.8 mV. The current depends on the pair's Vsg and on the
 voltage between gate and drain, both of which move during a search: when TOP sits below its autozero
 level the preamplifier output rises towards the supply and the drain overlap of the pair pushes
-charge into TOP, and the other way round when TOP sits above. The same effect shows in comp_step, where
-the 37 uV step reaches TOP as 21 to 117 uV after the 2 us before it (overdrive_a_uv, overdrive_b_uv).
+charge into TOP, and the other way round when TOP sits above. The same effect shows in comp_step. Before its
+offsets were corrected, the 37 uV step reached TOP as 21 to 117 uV after the 2 us before it.
 The plan's hold budget counted only switch leakage.
 
 ## Attempts
@@ -44,8 +44,11 @@ The plan's hold budget counted only switch leakage.
 A single balancing device cannot cancel both frames, since the pair's current follows the output
 swing while the balancing gate follows TOP.
 
+A scratch run of the comp_hold deck at ff 85 C and 1.32 V with an ideal diode clamp holding the
+preamplifier output below about 0.8 V moved the two frames to 137 and 797 uV. The output swing alone
+therefore does not set the drift, and the balancing device was sized for the unclamped swing.
+
 ## What would close it
 
-- An upper clamp on the preamplifier output, to keep the pair's drain near its gate during a search.
-- A cascode on the pair's drains, which holds the drain overlap at a fixed voltage.
-- A smaller gate area on TOP, which costs flicker noise (see the note Comparator noise).
+We have not found it yet. The leads are a smaller gate area on TOP, which costs flicker noise (see
+the note Comparator noise), and a balance that follows the pair's own bias rather than TOP alone.

@@ -44,7 +44,7 @@ All figures are schematic, from signoff sim on each bench at each corner.
 
 | figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
 |---|---|---|---|---|---|
-| comp_step.t_resolve_us | 1.05 | 1.15 | 1.4 | 0.6 | 2.0 max |
+| comp_step.t_resolve_us | 1.1 | 1.15 | 1.3 | 0.75 | 2.0 max |
 | comp_step.idd_ua, at balance | 110.6 | 100.3 | 102.3 | 121.8 | |
 | comp_step.alpha | 0.925 | 0.935 | 0.933 | 0.916 | |
 | az_loop.pm_deg | 82.2 | 89.3 | 81.6 | 84.9 | 60 min |
@@ -56,8 +56,10 @@ the project's 50 uV. The misses are in the notes Comparator noise and Comparator
 
 comp_step moves the strobe every 50 ns after the step and takes the earliest strobe after which every
 decision is right. The step comes 2 us into a state with TOP 0.3 V away, and each polarity has its own
-acquisition. It also prints the overdrive as it reached TOP (overdrive_a_uv, overdrive_b_uv), which
-the preamplifier's gate current moves from 37 uV by up to 80 uV.
+acquisition. The preamplifier's gate current moves TOP during those 2 us, and its output pulls TOP
+back through the pair's gate-drain capacitance, so the deck runs three times and corrects the
+bottom-plate offsets by a secant search until the overdrive that reaches TOP is 37 uV. It prints that
+overdrive (overdrive_a_uv, overdrive_b_uv), which came out between 36.3 and 37.6 uV.
 
 ## Planted fault
 
