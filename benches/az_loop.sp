@@ -27,7 +27,7 @@ xseg top vin vcm vrp vrn vcm
 + HI 0 0 0 0 HI 0 0 0 VDD 0 seg_array
 xbias IBIAS ibc ibb VDD 0 bias
 vibb VDD ibb 0
-xcmp top vcm HI HI HI 0 dec ibc po fb go go VDD 0 comparator_loops
+xcmp top vcm HI HI HI 0 dec ibc po fb go go ca VDD 0 comparator_loops
 vprobe po n1 0
 vtest n1 fb dc 0 ac {va}
 itest 0 fb dc 0 ac {ia}

@@ -12,7 +12,8 @@ vrn0 vrn0 0 {vcm-vr}
 
 * COMPARE PHASE
 * CX bottoms on VCM, the noise input in series with that reference. The two loops keep their
-* operating point through 1 GH inductors, which are open from 2 kHz up, and ACQ is open.
+* operating point through 1 GH inductors, which are open from 2 kHz up. ACQ is open, and the
+* acquisition capacitor keeps its level through a third one.
 ibiasc vdd c_ibias 10u
 xbiasc c_ibias c_ibc c_ibb vdd 0 bias
 vibbc vdd c_ibb 0
@@ -25,9 +26,10 @@ xsegc c_top c_vcm c_vcmb c_vrp c_vrn c_vcm
 + 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0
 + 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0
 + 0 hi 0 0 0 0 hi 0 0 vdd 0 seg_array
-xcmpc c_top c_vcm hi hi 0 0 c_dec c_ibc c_po c_fb c_go c_gfb vdd 0 comparator_loops
+xcmpc c_top c_vcm hi hi 0 0 c_dec c_ibc c_po c_fb c_go c_gfb c_ca vdd 0 comparator_loops
 laz c_po c_fb 1g
 lgs c_go c_gfb 1g
+lca c_po c_ca 1g
 
 * ACQUISITION STATE
 * AZ, GSR and ACQ closed, CX bottoms on VIN through their switches and 600 ohm. The noise
@@ -44,16 +46,12 @@ xsega a_top a_vin a_vcm a_vrp a_vrn a_vcm
 + hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
 + hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
 + hi 0 0 0 0 hi 0 0 0 vdd 0 seg_array
-xcmpa a_top a_vcm hi hi hi 0 a_dec a_ibc a_po a_po a_go a_go vdd 0 comparator_loops
+xcmpa a_top a_vcm hi hi hi 0 a_dec a_ibc a_po a_po a_go a_go a_ca vdd 0 comparator_loops
 
 * STORED LEVEL
 * The gain stage trips where the charge frozen on its input at the reset release returns.
 * Referred to the preamplifier output that is G (CC+CG)/CC - PO, with CC 1.19 pF and CG 0.80 pF.
 estore a_store 0 poly(2) xcmpa.xgs.g 0 a_po 0 0 1.672 -1
-
-* The open ACQ switch leaves CA without a DC path, and the operating point then fails at
-* some corners. A 1 Tohm shunt on every node gives it one and adds nothing measurable.
-.option rshunt=1e12
 
 .control
 set num_threads=1

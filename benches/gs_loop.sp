@@ -27,7 +27,7 @@ xseg top vin vcm vrp vrn vcm
 + HI 0 0 0 0 HI 0 0 0 VDD 0 seg_array
 xbias IBIAS ibc ibb VDD 0 bias
 vibb VDD ibb 0
-xcmp top vcm HI HI HI 0 dec ibc po po go gfb VDD 0 comparator_loops
+xcmp top vcm HI HI HI 0 dec ibc po po go gfb ca VDD 0 comparator_loops
 vprobe go n1 0
 vtest n1 gfb dc 0 ac {va}
 itest 0 gfb dc 0 ac {ia}

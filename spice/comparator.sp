@@ -1,12 +1,13 @@
 * Comparator: preamplifier autozeroed onto TOP, AC-coupled cascode gain stage, level shift and latch
 
 .subckt comparator TOP VCM AZ GSR ACQ STROBE DEC IBC VDD VSS
-xloops TOP VCM AZ GSR ACQ STROBE DEC IBC PO PO GO GO VDD VSS comparator_loops
+xloops TOP VCM AZ GSR ACQ STROBE DEC IBC PO PO GO GO CA VDD VSS comparator_loops
 .ends
 
 * The two feedback loops come out as port pairs (PO and FB, GO and GFB), so that the loop
-* benches can open them. The comparator above closes both.
-.subckt comparator_loops TOP VCM AZ GSR ACQ STROBE DEC IBC PO FB GO GFB VDD VSS
+* benches can open them, and CA comes out for the noise bench's operating point. The
+* comparator above closes both loops.
+.subckt comparator_loops TOP VCM AZ GSR ACQ STROBE DEC IBC PO FB GO GFB CA VDD VSS
 
 * PREAMPLIFIER
 xpre VCM TOP PO FB CA AZ IBC VDD VSS preamp

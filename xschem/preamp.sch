@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=PB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {IBC in, 10 uA, wide for a low drop at ss -40 C} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CPB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CPB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=PB}
 C {lab_pin.sym} 260 30 0 0 {name=l6 lab=VDD}
 T {keeps the diode's noise off the tail} 290 40 0 0 0.2 0.2 {}
@@ -31,13 +31,13 @@ C {lab_pin.sym} 540 30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 540 0 0 1 {name=l10 lab=VDD}
 T {40 uA, about 0.1 V across at ss -40 C} 580 40 0 0 0.2 0.2 {}
 T {input pair} 0 90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M1 l=0.3u w=10u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M1 l=0.3u w=10u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l11 lab=VCM}
 C {lab_pin.sym} 20 130 0 1 {name=l12 lab=TAIL}
 C {lab_pin.sym} 20 190 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 20 160 0 1 {name=l14 lab=TAIL}
 T {weak inversion, bulk at source, so that the tail keeps about 0.1 V at ss -40 C} 60 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 160 0 0 {name=M2 l=0.3u w=10u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 160 0 0 {name=M2 l=0.3u w=10u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 160 0 0 {name=l15 lab=TOP}
 C {lab_pin.sym} 280 130 0 1 {name=l16 lab=TAIL}
 C {lab_pin.sym} 280 190 0 1 {name=l17 lab=OUT}
@@ -144,14 +144,14 @@ C {lab_pin.sym} 1060 1150 0 1 {name=l87 lab=VCM}
 C {lab_pin.sym} 1060 1120 0 1 {name=l88 lab=VSS}
 T {holds the middle at VCM while open, so no open end on TOP sees a rail} 1100 1160 0 0 0.2 0.2 {}
 T {acquisition capacitor} 0 1210 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CA model=cap_cmim w=30e-6 l=30e-6 m=60 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CA model=cap_cmim w=30e-6 l=30e-6 m=120 spiceprefix=X}
 C {lab_pin.sym} 0 1250 0 0 {name=l89 lab=CA}
 C {lab_pin.sym} 0 1310 0 0 {name=l90 lab=VSS}
-T {82 pF, on OUT through the ACQ switch until clock 15} 30 1320 0 0 0.2 0.2 {}
+T {164 pF, on OUT through the ACQ switch until clock 15} 30 1320 0 0 0.2 0.2 {}
 T {gate current balance} 0 1370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MK l=2.6u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MK l=3.2u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1440 0 0 {name=l91 lab=TOP}
 C {lab_pin.sym} 20 1410 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 20 1470 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 20 1440 0 1 {name=l94 lab=VSS}
-T {draws from TOP what the pair's gates push into it} 60 1480 0 0 0.2 0.2 {}
+T {draws from TOP about what the pair's gates push into it at ff 85 C} 60 1480 0 0 0.2 0.2 {}

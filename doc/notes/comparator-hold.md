@@ -8,8 +8,8 @@ on CX1). G holds both what TOP has lost and what G has lost.
 
 | run (schematic) | drift_neg_uv | drift_pos_uv | drift_uv |
 |---|---|---|---|
-| ff 85 C, 1.08 V | 352 | 196 | 352 |
-| ff 85 C, 1.32 V | 308 | 229 | 308 |
+| ff 85 C, 1.08 V | 351 | 276 | 351 |
+| ff 85 C, 1.32 V | 300 | 304 | 304 |
 
 The project's limit is 50 uV, so the row stays open.
 
@@ -20,12 +20,12 @@ switches. Single-device op runs at ff 85 C show it:
 
 | device and bias | gate current |
 |---|---|
-| input pair, 320 um of 10u/0.3u PMOS, Vsg 0.35 V, drain at the gate's level | 0.40 nA |
+| 320 um of the pair's 10u/0.3u PMOS, Vsg 0.35 V, drain at the gate's level | 0.40 nA |
 | the same with Vsg 0.15 V | near zero |
 | open autozero switch halves, 2u/0.13u, ends at 0.55 V, gates at the rails | 13 pA (PMOS), 1 pA (NMOS) |
 | NMOS 1u/1u, gate at 0.55 V, rest at 0 | 54 pA, of the other sign |
 
-On TOP's 18.6 pF, 0.4 nA for 82.9 us is 1.8 mV. The current depends on the pair's Vsg and on the
+On TOP's 18.6 pF, 0.4 nA for 82.9 us is 1.8 mV, and the pair is now four times that width. The current depends on the pair's Vsg and on the
 voltage between gate and drain, both of which move during a search: when TOP sits below its autozero
 level the preamplifier output rises towards the supply and the drain overlap of the pair pushes
 charge into TOP, and the other way round when TOP sits above. The same effect shows in comp_step. Before its
@@ -40,6 +40,8 @@ The plan's hold budget counted only switch leakage.
 | 2 | an NMOS gate on TOP whose tunnelling current opposes the pair's, 1.7u square | same | 2.9 uV/us at the autozero level, 2.1 uV/us at tt |
 | 3 | autozero switch made a T with its middle at VCM, pair doubled for noise, balancing NMOS 2.4u, 2.6u and 3.0u square | comp_hold deck at ff 85 C, 1.32 V | 106/387, 226/292 and 523/84 uV (negative/positive frame) |
 | 4 | 2.6u kept | comp_hold, both supplies | 352 and 308 uV |
+| 5 | pair doubled again for noise (1280 um), balancing NMOS 2.6u, 3.0u, 3.2u and 3.6u square | scratch comp_hold deck at ff 85 C, 1.32 V | 5/508, 188/376, 300/304 and 581/141 uV |
+| 6 | 3.2u kept | comp_hold, both supplies | 351 uV at 1.08 V, 304 uV at 1.32 V |
 
 A single balancing device cannot cancel both frames, since the pair's current follows the output
 swing while the balancing gate follows TOP.

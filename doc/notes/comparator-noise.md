@@ -1,15 +1,16 @@
 # Comparator noise
 
 comp_noise prints vn_in_uv, the root-sum of three parts referred to TOP, each integrated from 2 kHz.
-At ss_1v08_85 (schematic) it gives 17.6 uV against the specification's 16 uV, so the row stays open.
+At ss_1v08_85 (schematic) it gives 15.8 uV against the specification's 16 uV, which meets the row with
+little margin. The stretch goal of 10 uV is missed.
 
 | part | ss_1v08_85 | tt_1v20_27 | ss_1v08_m40 | ff_1v32_m40 |
 |---|---|---|---|---|
-| vn_compare_uv | 6.4 | 4.6 | 4.9 | 3.5 |
-| vn_az_uv | 16.3 | 15.8 | 10.2 | 13.4 |
-| vn_stored_uv | 2.2 | 1.5 | 1.6 | 1.2 |
-| vn_in_uv | 17.6 | 16.5 | 11.4 | 13.9 |
-| vn_sample_uv (apart) | 14.5 | 7.9 | 17.2 | 4.5 |
+| vn_compare_uv | 4.7 | 3.2 | 3.2 | 2.3 |
+| vn_az_uv | 14.9 | 14.4 | 10.0 | 12.1 |
+| vn_stored_uv | 2.1 | 1.4 | 1.4 | 1.0 |
+| vn_in_uv | 15.8 | 14.8 | 10.6 | 12.3 |
+| vn_sample_uv (apart) | 13.9 | 7.6 | 14.9 | 4.4 |
 
 The row is judged at ss_1v08_85 only. The other columns are from the same deck, for reference.
 
@@ -22,12 +23,12 @@ through capacitances (the pair's gate, the array's bottom plates), and integrati
 doubles vn_az_uv and quadruples vn_sample_uv. That part moves TOP's voltage but carries no charge
 through the open switch, so it is not held. We integrate every part from 2 kHz to 10 MHz.
 
-## Why vn_az_uv stops near 16 uV
+## What sets vn_az_uv
 
 With the preamplifier output tied to TOP through the switch resistance R, and a capacitance Ca on the
 output, the switch's own thermal noise leaves kT Ca / (Ct (Ct + Ca)) on TOP (Ct is TOP's 18.6 pF),
 whatever R and the preamplifier's gm are. The amplifier's own part falls as n_f kT / (Ct + Ca). The
-82 pF acquisition capacitor therefore trades one for the other. The sum falls with Ca only while n_f is
+acquisition capacitor therefore trades one for the other. The sum falls with Ca only while n_f is
 above 1, and tends to kT/Ct, 16 uV at 85 C. The plan's figure of about 10 uV left the switch out.
 
 Flicker noise of the input pair is the other large term. In attempt 5 it was 6 uV per device at
@@ -45,16 +46,21 @@ All runs are comp_noise at ss_1v08_85, schematic.
 | 4 | mirror 8u/8u for lower gm and flicker | 9.1 | 17.6 | 19.9 |
 | 5 | 6 pF on the output, Ca 164 pF | 7.8 | 17.1 | 18.9 |
 | 6 | pair doubled to 640 um, Ca back to 82 pF | 5.4 | 16.4 | 17.5 |
-| 7 | output back to 2.9 pF, kept | 6.4 | 16.3 | 17.6 |
+| 7 | output back to 2.9 pF | 6.4 | 16.3 | 17.6 |
+| 8 | pair 960 um, Ca 123 pF | 5.3 | 15.5 | 16.5 |
+| 9 | pair 1280 um, Ca 164 pF | 4.7 | 15.2 | 16.0 |
+| 10 | bias diode decoupled with 5.5 pF instead of 0.6 pF | 4.7 | 14.9 | 15.8 |
+| 11 | gate-current balance 3.2u square, kept (comp_noise through signoff) | 4.7 | 14.9 | 15.8 |
 
 Attempt 7 gave up 0.1 uV to get back resolve time: with 6 pF, comp_step at ss_1v08_m40 printed 99
 for one polarity, because the output recovers from near the supply too slowly. Without the
-acquisition capacitor vn_az_uv was 23.6 uV (attempt 6 with ACQ held open).
+acquisition capacitor vn_az_uv was 23.6 uV (attempt 6 with ACQ held open). Attempts 8 to 10 were
+scratch runs of the same deck. Attempt 9 costs alpha, 0.93 to 0.88, and doubles the pair's gate
+current on TOP. The bias diode's noise reached TOP through the tail until its line was decoupled
+(attempt 10).
 
-## What would close it
+## Margin
 
-- A lower noise factor in the part held on TOP. The switch floor assumes n_f near 1, so the pair alone
-  has to fall well below the switch, for example with a larger pair, at a cost in gate current
-  (see the note Comparator threshold hold) and in alpha.
-- An upper clamp on the preamplifier output, so that a larger output capacitance no longer costs
-  resolve time.
+The row is met by 0.2 uV, and most of what is left is the part held on TOP. The switch floor above
+leaves little room, so further gains come from a lower noise factor of the pair (more width, at a cost
+in alpha and gate current) or from a larger acquisition capacitor.
