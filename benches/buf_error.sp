@@ -71,6 +71,9 @@ foreach sign 1 -1
     alterparam s = $sign
     alterparam v = $code
     reset
+    * The MIM model's 55 mohm series resistors keep Newton from meeting the default 1 pA
+    * current tolerance in some mismatch samples, and the run then crawls. Reset clears options.
+    option abstol=1e-11
     tran 10n 9.5u 0 100n
     let vb = -1
     let vs = -1

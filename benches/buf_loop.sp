@@ -92,6 +92,7 @@ foreach state mid high low follow
   let tdb = db(t)
   let tph = 180/pi*cph(t)
   let crossover_hz = -1
+  let phase_deg = 0
   let gain_10khz_db = -999
   meas ac crossover_hz when tdb=0 fall=1
   meas ac phase_deg find tph at=crossover_hz
