@@ -26,8 +26,8 @@ at VCM and at both ends of its range, and the reset follower with its slot-11 lo
 
 | corner | buf_loop.pm_deg | step loop crossover | follower crossover |
 |---|---|---|---|
-| tt_1v20_27 | 79.2 | 0.94 to 0.98 MHz | 2.3 MHz |
-| ss_1v08_m40 | 73.6 | 0.96 to 1.0 MHz | 2.1 MHz |
+| tt_1v20_27 | 79.2 | 0.94 MHz or more | 2.3 MHz |
+| ss_1v08_m40 | 73.6 | 0.96 to 1.01 MHz | 2.1 MHz |
 | ss_1v08_85 | 80.4 | 0.69 MHz | 1.7 MHz |
 | ff_1v32_m40 | 78.0 | 1.4 MHz | 3.4 MHz |
 
@@ -70,4 +70,5 @@ done yet.
   instead.
 - Some mismatch samples of buf_error crawled (over ten minutes a run) because Newton could not meet the
   1 pA current tolerance through the MIM model's 55 mohm series resistors. The deck sets abstol to
-  10 pA after each reset, which made those runs take seconds and moved no reading by more than 1 uV.
+  10 pA after each reset. In a check run of one such sample and code this took the run from 70 s
+  to under 2 s and moved BUFO by less than 1 uV.
