@@ -76,3 +76,65 @@ Plan review
      - minor
      - Preamp at an eighth of the plan's current density, Cu of 68 fF.
      - comp_step at ss_1v08_m40. Cu is set in xschem/seg_caps.sch.
+
+Second review
+-------------
+
+A later reading of the plan and the specification, with nothing simulated, found three cases in the
+acquisition and hold. A third reading then checked the fixes and found three more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The autozero switch opened a clock before the gain-stage reset and VIN a clock after. TOP then
+       floated while the gain stage stored its threshold, so the 600 ohm path left kT/C on the few pF at
+       TOP, and a 3.4 kHz, 0.3 V-peak tone moved the stored level by the preamp gain times 4.15 mV, which
+       clips a preamp gain much above 70.
+     - serious
+     - The gain-stage reset opens on clock 13 of slot 2, the autozero switch on clock 14 (the sampling
+       instant) and VIN on clock 15. The preamp output swing is bounded.
+     - tests/seq_tb.sv checks the order every frame. slew1 converts a rising and a falling 6.4 V/ms ramp
+       through VCM and holds aperture_ns within one clock at every corner (project row
+       sampling_instant).
+   * - 12
+     - The noise stored when the gain-stage reset opens was counted as a doubled compare-phase sample,
+       which the slow gain stage has filtered. The preamp's full-bandwidth noise on the coupling
+       capacitor is larger.
+     - serious
+     - comp_noise takes the stored part from a second .noise in the acquisition state, once.
+     - comp_noise at ss_1v08_85 prints vn_stored_uv apart.
+   * - 13
+     - No conversion ran fast and hot, where an open switch with one end at its gate's rail leaks about
+       1 nA per um, 4.8 mV on TOP's 17.4 pF over the 82.9 us hold.
+     - serious
+     - The open switches on TOP and on the gain-stage input keep both ends off the rails.
+     - comp_hold on the ff corner at 85 C and both supply ends (project row comp_hold). convert8 at ff
+       85 C is one of the crossing runs.
+   * - 14
+     - The noise held on TOP at the autozero release comes mostly from the preamp and is never
+       cancelled. With the array alone it is about 21 uV against the 16 uV limit.
+     - serious
+     - About 80 pF of cap_cmim sits on the preamp output during acquisition, switched off on clock 15.
+       vn_in_uv has three parts.
+     - comp_noise at ss_1v08_85 prints vn_az_uv, vn_stored_uv, vn_compare_uv and their root-sum.
+   * - 15
+     - comp_hold measured the hold at balance, where the open reset switch sees no voltage. In a real
+       search the AC-coupled gain-stage input swings about half a volt each way and can pass a rail.
+     - serious
+     - The preamp swing is bounded so that the gain-stage input stays inside the rails, and comp_hold
+       runs the residues of a real search.
+     - comp_hold with the residues of the (5,6,-) input and its mirror at ff 85 C.
+   * - 16
+     - The stated reason for the new release order was wrong, and slew1 timed against the nominal clock
+       would let a swapped order pass.
+     - degrades
+     - The reason is now the sampled noise and the clipping of item 11. aperture_ns is taken from the
+       autozero switch's own gate edge, with both a lower and an upper bound.
+     - slew1 at every corner.
