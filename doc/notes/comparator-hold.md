@@ -10,8 +10,10 @@ on CX1). G holds both what TOP has lost and what G has lost.
 |---|---|---|---|
 | ff 85 C, 1.08 V | 351 | 276 | 351 |
 | ff 85 C, 1.32 V | 300 | 304 | 304 |
+| tt_1v20_27, 27 C, 1.2 V | 75 | 185 | 185 |
 
-The project's limit is 50 uV, so the row stays open.
+The project's limit is 50 uV, so the row stays open. At typical the figure is also above the
+100 uV that keeps the typical codes within their steps.
 
 ## Cause
 
@@ -50,7 +52,78 @@ A scratch run of the comp_hold deck at ff 85 C and 1.32 V with an ideal diode cl
 preamplifier output below about 0.8 V moved the two frames to 137 and 797 uV. The output swing alone
 therefore does not set the drift, and the balancing device was sized for the unclamped swing.
 
+## Conductance, not current
+
+A rerun of the comp_hold deck with TOP saved (scratch, ff 85 C, 1.32 V) shows TOP itself moving by
+-287 uV in the (5,6,-) frame and +321 uV in its mirror. Over the hold, TOP sits on average 5.7 mV above
+its autozero level in the first frame and 6.7 mV below it in the second, and 54 % of the time within
+5 mV of it. The drift therefore follows the sign of that mean offset. TOP behaves as if it had a
+conductance of about 11 nS to its autozero level. A constant current can be cancelled by a balancing
+gate, but a conductance cannot, since every tunnelling path on TOP draws more current out of TOP as TOP
+rises. For 50 uV the conductance has to be below about 2 nS, that is 2 pA per mV of offset.
+
+DC sweeps of the preamplifier with TOP driven (scratch, ff 85 C, 1.32 V) give the parts.
+
+| part | change of the current into TOP |
+|---|---|
+| 1280 um pair, output switching from 0.69 V to 0.31 V as TOP crosses | about 1.4 nA step |
+| 1280 um pair, TOP below its level, tail held by the VCM side | about -10 pA/mV |
+| 1280 um pair, TOP above its level | about -5 pA/mV |
+| MK, 3.2u square | -3.7 pA/mV |
+| a 1280 um PMOS at constant current, bulk at source, drain held at 0 V or 0.3 V | -2.6 or -1.4 pA/mV |
+
+The pair's Vsg changes with TOP because its tail is held by the VCM side, and the output's swing
+reaches its drain. A cascode removes the step but not the slope. The last row shows that even a source follower
+with a fixed Vsg leaves the drain's part, so both terminals would have to follow TOP.
+
+## Balance across corners
+
+The static gate currents at TOP's level, averaged over the two output states, do not follow each
+other across corners.
+
+| corner | pair, 1280 um | MK, 3.2u square |
+|---|---|---|
+| ff 85 C | 450 pA | 470 pA |
+| tt 27 C | 192 pA | 76 pA |
+| ss 85 C | 64 pA | 27 pA |
+| ss -40 C | 54 pA | 11 pA |
+| ff -40 C | 485 pA | 178 pA |
+
+The pair's Vsg rises at the slow corner and in the cold, which holds its current up, while a gate at
+0.55 V over grounded terminals falls by a factor of six from ff 85 C to tt 27 C. NMOS and PMOS
+candidates of other shapes (10u/0.13u, 1u/1u, terminals at ground) all fell by the same factor. A
+balance set for ff 85 C therefore leaves TOP gaining charge at typical, and the rerun at tt_1v20_27
+shows TOP rising by 73 and 175 uV in the two frames.
+
+## Attempts to narrow the input
+
+These ran through signoff sim on a private copy of the tree (schematic). Drift is given per frame as
+negative/positive, at ff 85 C. MK was scaled with the pair rather than tuned, so the figure to compare
+is the spread between the frames.
+
+| attempt | change | comp_hold at 1.08 V | comp_hold at 1.32 V | other rows |
+|---|---|---|---|---|
+| 7 | pair 40u/2u a side, 20 uA tail, MK 0.5u | 788/1176 | 866/1271 | vn_in_uv 25.9, preamplifier gain 30 dB |
+| 8 | 1280 um pair with 160u/0.3u PMOS cascodes on VL2 | 371/2468 | 1555/4876 | VL2 is 0.26 V at ff 85 C, so the cascode sources fall below the output's level |
+| 9 | pair 320u/0.3u, 10 uA tail, MK 1.6u | 239/209 | 193/242 | vn_in_uv 22.9, comp_step at ss_1v08_m40 did not resolve |
+| 10 | pair 160u/0.3u, 5 uA tail, MK 1.1u | 96/237 | 57/261 | not run |
+| 11 | pair 160u/0.3u, 40 uA tail, MK 1.1u | 67/359 | 103/402 | vn_in_uv 23.1, t_resolve 1.95 us at ss_1v08_m40 |
+| 12 | pair 320u/0.3u, 40 uA tail, MK 1.6u | 25/371 | 11/415 | vn_in_uv 19.3, t_resolve 1.6 us at ss_1v08_m40 |
+| 13 | pair 320u/1.2u, the same gate area as now, MK 1.8u | 190/744 | 246/888 | vn_in_uv 17.2 |
+
+vn_in_uv is comp_noise at ss_1v08_85 against 16. A narrower pair raises the flicker noise of both the
+compare phase and the stored level, and at a lower tail current it also loses preamplifier gain and
+resolve time. Attempt 13 kept the gate area but put the pair into moderate inversion, whose larger Vsg
+raised both the channel's tunnelling and its slope. In attempt 10, an eighth of the width, the spread
+only halved. The same rerun at 1.32 V with TOP and G saved gave -41/+205 uV on TOP itself, so G
+(the gain-stage input, whose own gate current is referred through a gain of 19) carried the rest, and
+MK 1.1u still adds about 0.4 pA/mV.
+
+No attempt met comp_noise and comp_hold together, so the leaf stays as it was (attempt 6).
+
 ## What would close it
 
-We have not found it yet. The leads are a smaller gate area on TOP, which costs flicker noise (see
-the note Comparator noise), and a balance that follows the pair's own bias rather than TOP alone.
+Sizing alone does not. The noise row needs the present gate area on TOP, and that area on a thin oxide
+carries about 11 nS at ff 85 C. The leads are an input whose source and drain both follow TOP, so that
+its gate current stays constant and a balance can cancel it, with a balance that tracks the pair across
+corners, and a gain-stage input with less gate current on G.

@@ -56,7 +56,7 @@ All figures are schematic, from signoff sim on each bench at each corner.
 | comp_noise.vn_in_uv | 14.8 | 10.6 | 15.8 | 12.3 | 16 max at ss_1v08_85 |
 
 comp_hold on the ff corner at 85 C prints drift_uv = 351 uV at 1.08 V and 304 uV at 1.32 V against
-the project's 50 uV. The noise parts and that miss are in the notes Comparator noise and Comparator
+the project's 50 uV, and 185 uV at tt_1v20_27 (27 C, 1.2 V). The noise parts and that miss are in the notes Comparator noise and Comparator
 threshold hold. Alpha is below the plan's 0.9 because the pair was widened for noise.
 
 comp_step moves the strobe every 50 ns after the step and takes the earliest strobe after which every
