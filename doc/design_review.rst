@@ -115,8 +115,10 @@ acquisition and hold. A third reading then checked the fixes and found three mor
        1 nA per um, 4.8 mV on TOP's 17.4 pF over the 82.9 us hold.
      - serious
      - The open switches on TOP and on the gain-stage input keep both ends off the rails.
-     - comp_hold on the ff corner at 85 C and both supply ends (project row comp_hold). convert8 at ff
-       85 C is one of the crossing runs.
+     - comp_hold on the ff corner at 85 C and both supply ends (project row comp_hold), unmet and in
+       signoff/pending: gate tunnelling in the preamp's input pair, not switch leakage, moves TOP by
+       about 0.35 mV there (note Comparator threshold hold). convert8 at ff 85 C waits with the other
+       crossing runs in signoff/pending.
    * - 14
      - The noise held on TOP at the autozero release comes mostly from the preamp and is never
        cancelled. With the array alone it is about 21 uV against the 16 uV limit.
@@ -130,7 +132,7 @@ acquisition and hold. A third reading then checked the fixes and found three mor
      - serious
      - The preamp swing is bounded so that the gain-stage input stays inside the rails, and comp_hold
        runs the residues of a real search.
-     - comp_hold with the residues of the (5,6,-) input and its mirror at ff 85 C.
+     - comp_hold with the residues of the (5,6,-) input and its mirror at ff 85 C, unmet as in item 13.
    * - 16
      - The stated reason for the new release order was wrong, and slew1 timed against the nominal clock
        would let a swapped order pass.

@@ -27,13 +27,15 @@ other, and the code is monotonic by construction.
 | block | file | contents |
 |---|---|---|
 | seg_array | spice/seg_array.sp | CX1 to CX128 (255 Cu of 68 fF) and CXH (Cu/32) on TOP, transmission-gate bottom-plate switches |
-| step_array | spice/step_array.sp | CY1, CY2, CY4, CY8, CYT and CF (16 Cu) on SUM |
-| step_buffer | spice/step_buffer.sp | two-stage Miller op-amp in a capacitive inverting unity-gain loop, with its reset |
-| comparator | spice/comparator.sp | PMOS-input preamp autozeroed onto TOP, AC-coupled cascode gain stage, level shift, latch |
+| step_array | spice/step_array.sp | CY1, CY2, CY4, CY8 and CYT (16 Cu) on SUM, switched like the segment array, and CF (16 Cu) from SUM to BUFO |
+| step_buffer | spice/step_buffer.sp | two-stage Miller op-amp in the capacitive inverting unity-gain loop through CF, with its reset switch |
+| comparator | spice/comparator.sp | PMOS-input preamp autozeroed onto TOP with a switched acquisition capacitor, AC-coupled cascode gain stage, level shift, StrongARM latch |
 | measeg_core | spice/measeg_core.sp | the four blocks and the bias leaf that mirrors IBIAS |
 | sequencer | rtl/measeg_seq.sv | the 193-clock frame, run in ngspice as a d_cosim instance under Icarus |
 
-The leaves are xschem schematics in xschem/. The benches are plain ngspice decks in benches/.
+The leaves are xschem schematics in xschem/. The benches are plain ngspice decks in benches/, and the
+Tcl measurement code in tcl/ reads their logs. doc/notes/ keeps a short note on each design problem met
+so far, and doc/design_review.rst the review of the plan.
 
 ## Set-up and use
 
@@ -44,11 +46,41 @@ make convert VIN=0.2113 CORNER=tt_1v20_27
 make test
 ```
 
-`make convert` is meant to run one conversion of the whole IP in ngspice, with VIN as the input's offset
-from VCM in volts, and print the code and the final top-plate residue. The comparator, step buffer and
-step array are not built yet, so it stops with an error for now. This is listed in signoff/pending. `make test` runs the sequencer's self-checking bench in Icarus and then `signoff run` on every
-configuration in signoff/.
+`make convert` netlists the leaves, builds the sequencer for d_cosim and runs one conversion of the whole
+IP in ngspice through `signoff sim` (about three minutes). VIN is the input's offset from VCM in volts and
+CORNER one of tt_1v20_27, ss_1v08_m40, ss_1v08_85 and ff_1v32_m40. It prints S, L, V, the octet, the final
+top-plate residue and the ideal code. A VIN beyond 0.3 V in size or an unknown corner is refused before
+anything runs.
+
+`make test` runs the tcltest cases of the measurement code, the sequencer's self-checking bench in Icarus,
+and then `signoff run` on every configuration in signoff/. The whole-IP benches make that run take about
+half an hour on eight cores.
 
 The project needs the machine's `signoff` command, which judges every row of the specification. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list of open items, signoff/pending, which CI prints at the end.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of one bench
+at one corner, with the sequencer under d_cosim in the whole-IP benches. The limits are the
+specification's, except the project rows sampling_instant, comp_hold and the fast and hot conversion.
+
+| figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
+|---|---|---|---|---|---|
+| convert8.upper_code_errors | 0 | 0 | 0 | 3 | 0 codes |
+| convert8.lower_step_error | 2 | 5 | 4 | 5 | 3 steps |
+| convert8.idd_ua | 166 | 153 | 155 | 181 | 420 uA at tt |
+| edges6.wrong_codes | 0 | | | | 0 codes at tt |
+| slew1.aperture_ns | 71 | 214 | 128 | 151 | within 648 ns |
+| comp_step.t_resolve_us | 0.75 | 0.8 | 0.95 | 0.45 | 2.0 us |
+| comp_noise.vn_in_uv | 14.8 | 10.6 | 15.8 | 12.3 | 16 uV at ss_1v08_85 |
+| az_loop.pm_deg | 91.8 | 92.5 | 95.8 | 90.7 | 60 deg |
+| gs_loop.pm_deg | 90.2 | 81.6 | 88.5 | 89.9 | 60 deg |
+| buf_loop.pm_deg | 79.2 | 73.6 | 80.4 | 78.0 | 60 deg |
+| buf_error.err_mv, worst of 40 samples | | 3.66 | 3.81 | | 6 mV |
+
+At ff, 85 C, convert8 gives 2 and 1 wrong upper codes and lower step errors of 5 and 8 at 1.08 V and
+1.32 V, and comp_hold.drift_uv is 351 and 304 uV against the project's 50 uV. The misses come from the
+stored threshold drifting while TOP holds (doc/notes, Codes at the outer corners). The 16 kHz stretch
+runs of convert8 meet both code rows at the slow corners. Every miss stands in signoff/pending.
