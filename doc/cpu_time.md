@@ -38,3 +38,25 @@ That is 78 frames, about 170 core-minutes, plus the 80 buf_error mismatch runs (
 comparator benches and the logic bench. The longest single run, convert8 at a slow corner, takes 17 to
 20 minutes, which sets the floor of the whole run on eight cores. model_agree is not built yet.
 The convert8 and edges6 benches set `minutes` to 40 and 30, slew1 to 15.
+
+## Whole run
+
+`.ci/run` on a clean clone, with an empty HOME, took 2027 s (34 minutes) on eight cores and ended in
+SIGNOFF OPEN, with every miss on the list of open items. The spec check took 1789 s of that and the
+three planted faults 213 s. Each bench's wall time, from its run folders in that run:
+
+| bench | runs | seconds in all | longest run |
+|---|---|---|---|
+| convert8 | 8 | 6719 | 907 |
+| edges6 | 1 | 661 | 661 |
+| slew1 | 4 | 883 | 230 |
+| comp_step | 4 | 237 | 60 |
+| comp_noise | 1 | 7 | 7 |
+| comp_hold | 2 | 66 | 33 |
+| az_loop | 4 | 10 | 3 |
+| gs_loop | 4 | 13 | 4 |
+| buf_loop | 4 | 78 | 43 |
+| buf_error | 80 | 1812 | 31 |
+
+The run is just over the 30-minute aim. The two convert8 runs at ff, 85 C start only once the first
+eight whole-IP runs have freed their cores, so they set the end of the run.
