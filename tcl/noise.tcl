@@ -1,31 +1,16 @@
 # Root-sum of the comparator's noise parts, from the comp_noise deck's log and its acquisition dump.
 
+source [file join [file dirname [info script]] runlog.tcl]
+
 namespace eval noise {}
-
-proc noise::Read {path} {
-    if {![file isfile $path]} {
-        error "no file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    return $text
-}
-
-proc noise::Number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
 
 # LOG FIGURES
 # Each wanted figure must be printed exactly once, as a number.
 proc noise::figure {path name} {
     set found {}
-    foreach line [split [Read $path] \n] {
+    foreach line [split [runlog::text $path] \n] {
         if {[regexp "^\\s*${name}\\s*=\\s*(\\S*)\\s*$" $line -> value]} {
-            if {![Number $value]} {
+            if {![runlog::number $value]} {
                 error "$path: unreadable line '[string trim $line]'"
             }
             lappend found $value
@@ -47,7 +32,7 @@ proc noise::devices {path} {
     set sources [dict create]
     set bare [dict create]
     set total 0
-    foreach line [split [Read $path] \n] {
+    foreach line [split [runlog::text $path] \n] {
         if {[regexp {^\s*onoise_total\s*=\s*(\S+)} $line -> value]} {
             set total 1
             continue
@@ -55,7 +40,7 @@ proc noise::devices {path} {
         if {![regexp {^\s*onoise_total_(\S+)\s*=\s*(\S*)\s*$} $line -> name value]} {
             continue
         }
-        if {![Number $value]} {
+        if {![runlog::number $value]} {
             error "$path: unreadable line '[string trim $line]'"
         }
         set value [expr {abs(double($value))}]

@@ -1,7 +1,24 @@
 namespace eval runlog {}
 
-proc runlog::Number {text} {
+proc runlog::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# Whole text of a file that must exist and hold more than white space
+proc runlog::text {path} {
+    if {$path eq ""} {
+        error "no file given"
+    }
+    if {![file isfile $path]} {
+        error "no file at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$path is empty"
+    }
+    return $text
 }
 
 # READING
@@ -10,18 +27,7 @@ proc runlog::Number {text} {
 # name are kept apart, so that asking for such a figure fails by name. A log
 # without ngspice's closing time report was cut short and is refused whole.
 proc runlog::load {path} {
-    if {$path eq ""} {
-        error "no log given"
-    }
-    if {![file isfile $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
+    set text [text $path]
 
     set values [dict create]
     set failed [dict create]
@@ -44,7 +50,7 @@ proc runlog::load {path} {
         set value [string trim $rest]
         if {$value eq "failed"} {
             dict set failed $name $number
-        } elseif {[Number $value]} {
+        } elseif {[number $value]} {
             dict lappend values $name [list $value $number]
         } else {
             dict set garbled $name [list $number [string trim $line]]

@@ -152,7 +152,7 @@ test codes-timing-period {a zero clock period fails} -body {
 # BROKEN LOGS
 test codes-missing-file {a missing log fails} -body {
     codes::report convert8 [file join [temporaryDirectory] none.log] 0.3
-} -returnCodes error -match glob -result {no log at *none.log}
+} -returnCodes error -match glob -result {no file at *none.log}
 
 test codes-empty {an empty log fails} -body {
     report convert8 ""
