@@ -22,6 +22,11 @@ TOP's distance from its autozero level, about 11 nS in effect at ff 85 C, so a l
 the search moves the threshold further. That is why the upper segments fail only at ff, where the
 buffer's own 4 mV error adds to it.
 
+The first whole-IP run at tt_1v20_27, with the first cut of the comparator (a 640 um pair and no
+balancing device), gave lower_step_error = 4: (0,9,+) came out (0,13,+) and (1,4,-) came out (1,2,-),
+an input-referred shift of about +290 uV from the same gate current. The balancing NMOS on TOP was added
+for it, and the same bench then gave 2 steps at typical, as above.
+
 The 16 kHz stretch runs meet both rows at the slow corners (0 codes, 2 steps), since the hold is half as
 long. The note Comparator threshold hold records thirteen attempts at the comparator alone. None kept
 the noise row while cutting the drift, so the rows stay in signoff/pending until the comparator's input
