@@ -62,11 +62,11 @@ the list of open items, signoff/pending, which CI prints at the end.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of one bench
-at one corner, with the sequencer under d_cosim in the whole-IP benches. The whole `signoff run` of
-`.ci/run` on a clean clone gave the same worst figures for every row it judges (see the note CPU time of the whole-IP benches,
-Whole run). The limits are the
-specification's, except the project rows sampling_instant, comp_hold and the fast and hot conversion.
+Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of one bench at
+one corner, with the sequencer under d_cosim in the whole-IP benches. The whole `signoff run` of
+`.ci/run` on a clean clone gave the same worst figures for every row it judges (see the note CPU time of
+the whole-IP benches, Whole run). The limits are the specification's, except the project rows
+sampling_instant, comp_hold and the fast and hot conversion.
 
 | figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
 |---|---|---|---|---|---|
