@@ -24,7 +24,7 @@ xbias IBIAS IBC IBB VDD VSS bias
 
 * WIRE LOADS
 * BUFO runs the length of the segment array to every BFn switch.
-xwbufo BUFO VSS cparasitic C=120f
+xwbufo BUFO VSS cparasitic C=240f
 xwibc IBC VSS cparasitic C=20f
 xwibb IBB VSS cparasitic C=20f
 .ends

@@ -74,14 +74,14 @@ xnh RNH BH VRN VDD VSS tgate
 * WIRE LOADS
 * Bottom plates carry the Metal5 plate's substrate capacitance, about 4% of the
 * MIM, plus routing; TOP carries its routing and the switch diffusions sit in the devices.
-xwt TOP VSS cparasitic C=150f
-xw1 B1 VSS cparasitic C=10f
-xw2 B2 VSS cparasitic C=12f
-xw4 B4 VSS cparasitic C=18f
-xw8 B8 VSS cparasitic C=30f
-xw16 B16 VSS cparasitic C=55f
-xw32 B32 VSS cparasitic C=100f
-xw64 B64 VSS cparasitic C=200f
-xw128 B128 VSS cparasitic C=390f
-xwh BH VSS cparasitic C=5f
+xwt TOP VSS cparasitic C=300f
+xw1 B1 VSS cparasitic C=25f
+xw2 B2 VSS cparasitic C=40f
+xw4 B4 VSS cparasitic C=70f
+xw8 B8 VSS cparasitic C=130f
+xw16 B16 VSS cparasitic C=250f
+xw32 B32 VSS cparasitic C=480f
+xw64 B64 VSS cparasitic C=950f
+xw128 B128 VSS cparasitic C=1.9p
+xwh BH VSS cparasitic C=10f
 .ends

@@ -29,10 +29,10 @@ xn8 Y8N BY8 VRN VDD VSS tgate
 * WIRE LOADS
 * Bottom plates carry the Metal5 plate's substrate capacitance, about 4% of the
 * MIM, plus routing. CF's bottom plates and their strap hang on BUFO.
-xws SUM VSS cparasitic C=30f
-xw1 BY1 VSS cparasitic C=10f
-xw2 BY2 VSS cparasitic C=12f
-xw4 BY4 VSS cparasitic C=18f
-xw8 BY8 VSS cparasitic C=30f
-xwf BUFO VSS cparasitic C=55f
+xws SUM VSS cparasitic C=60f
+xw1 BY1 VSS cparasitic C=25f
+xw2 BY2 VSS cparasitic C=40f
+xw4 BY4 VSS cparasitic C=70f
+xw8 BY8 VSS cparasitic C=130f
+xwf BUFO VSS cparasitic C=200f
 .ends
