@@ -70,6 +70,15 @@ xcore vdd 0 vin vcm vrp vrn ibias
 + bf64 bf128 y1c y1p y1n y2c y2p y2n y4c y4p y4n y8c y8p y8n brst az gsr strobe
 + dec measeg_core
 
+* INITIAL CONDITIONS
+* The sequencer's outputs are all low at the operating point, before its reset
+* takes effect, so every switch is open and these nodes float. They start at VCM.
+.ic v(xcore.top)=0.55 v(xcore.sum)=0.55 v(xcore.bufo)=0.55
+.ic v(xcore.xseg.b1)=0.55 v(xcore.xseg.b2)=0.55 v(xcore.xseg.b4)=0.55 v(xcore.xseg.b8)=0.55
+.ic v(xcore.xseg.b16)=0.55 v(xcore.xseg.b32)=0.55 v(xcore.xseg.b64)=0.55 v(xcore.xseg.b128)=0.55
+.ic v(xcore.xseg.bh)=0.55 v(xcore.xstep.by1)=0.55 v(xcore.xstep.by2)=0.55 v(xcore.xstep.by4)=0.55
+.ic v(xcore.xstep.by8)=0.55 v(xcore.xcomp.ca)=0.55 v(xcore.xcomp.xloops.xgs.g)=0.55
+
 * OCTET
 * Read back from the sequencer's PCM outputs as one number for the measures.
 bpcm pcm 0 v={(v(pcm7)>vdd/2)*128+(v(pcm6)>vdd/2)*64+(v(pcm5)>vdd/2)*32+(v(pcm4)>vdd/2)*16+(v(pcm3)>vdd/2)*8+(v(pcm2)>vdd/2)*4+(v(pcm1)>vdd/2)*2+(v(pcm0)>vdd/2)}

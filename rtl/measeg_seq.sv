@@ -130,17 +130,19 @@ module measeg_seq (
             sign      <= 1'b0;
             segment   <= 3'd0;
             step      <= 4'd0;
+            // Parked in reset: every bottom plate on VCM and the three
+            // loops closed, so that no node of the core floats.
             SIN       <= '0;
-            SCM       <= '0;
+            SCM       <= '1;
             SRP       <= '0;
             SRN       <= '0;
             SBF       <= '0;
-            YC        <= '0;
+            YC        <= '1;
             YP        <= '0;
             YN        <= '0;
-            BRST      <= 1'b0;
-            AZ        <= 1'b0;
-            GSR       <= 1'b0;
+            BRST      <= 1'b1;
+            AZ        <= 1'b1;
+            GSR       <= 1'b1;
             STROBE    <= 1'b0;
             PCM_VALID <= 1'b0;
             PCM       <= 8'd0;

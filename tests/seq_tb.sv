@@ -285,8 +285,12 @@ module seq_tb;
     end
 
     // RESET CHECK
+    // Parked: SCM on all nine groups, YC on all four bits, BRST, AZ and GSR closed
+    localparam logic [70:0] PARKED = (71'h7 << 56) | (71'h249 << 44)
+                                   | 71'h222222222;
+
     task automatic check_reset(int index, string when);
-        if ($isunknown(out) || out != 0)
+        if ($isunknown(out) || out != PARKED)
             fail(index, $sformatf("outputs %h %s", out, when));
     endtask
 
