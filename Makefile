@@ -7,7 +7,7 @@ VIN ?= 0.2113
 CORNER ?= tt_1v20_27
 SEEDS ?= 40
 
-.PHONY: all netlists rtl convert levels mc array snr test unit tcltest signoff clean
+.PHONY: all netlists rtl convert sweep levels mc array snr test unit tcltest signoff clean
 
 all: netlists rtl
 
@@ -33,7 +33,13 @@ convert:
 	@$(MAKE) --no-print-directory all
 	@tclsh tcl/convert.tcl "$(VIN)" "$(CORNER)"
 
-levels mc array snr:
+sweep: all
+	@tclsh tcl/sweep.tcl
+
+mc: all
+	@tclsh tcl/mc.tcl "$(SEEDS)"
+
+levels array snr:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 # TESTS

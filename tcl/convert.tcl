@@ -56,13 +56,11 @@ proc convert::check {vin corner} {
 # the sign-off configuration for its cells and options, so that make test never
 # runs it. signoff sim can exit 0 after a failed run (a failed post script,
 # for one), so the run's log is read and judged here.
-proc convert::simulate {x corner} {
+proc convert::configure {} {
     variable root
     variable work
     set config [file join $work convert.toml]
-    set out [file join $work run]
     file mkdir [file join $root $work]
-
     set channel [open [file join $root $config] w]
     puts $channel "include = \"signoff/measeg.toml\""
     puts $channel ""
@@ -71,6 +69,14 @@ proc convert::simulate {x corner} {
     puts $channel "deck = \"benches/convert1.sp\""
     puts $channel "minutes = 30"
     close $channel
+    return $config
+}
+
+proc convert::simulate {x corner} {
+    variable root
+    variable work
+    set config [configure]
+    set out [file join $work run]
 
     set record [file join $root $work signoff.log]
     set command [list signoff sim $config convert1 --corner $corner --at xin=$x --out $out -j 1]
