@@ -7,7 +7,7 @@ VIN ?= 0.2113
 CORNER ?= tt_1v20_27
 SEEDS ?= 40
 
-.PHONY: all netlists rtl convert sweep levels mc array snr test unit tcltest signoff clean
+.PHONY: all netlists rtl convert sweep crossings levels mc array snr test unit tcltest signoff clean
 
 all: netlists rtl
 
@@ -35,6 +35,9 @@ convert:
 
 sweep: all
 	@tclsh tcl/sweep.tcl
+
+crossings: all
+	@tclsh tcl/crossings.tcl
 
 mc: all
 	@tclsh tcl/mc.tcl "$(SEEDS)"
