@@ -14,6 +14,7 @@ set unit 13.4
 set small 2.325
 set half_plate 7.3              ;# Metal5 plate, 0.6 um beyond the MIM
 set half_top 6.5                ;# TopMetal1 over the MIM contact, 0.2 um inside the MIM
+set reach 8.7                   ;# plates stretched along the column to cover the tracks
 set track_pitch 1.6
 set track_width 0.4
 set strap_width 1.7
@@ -101,7 +102,7 @@ proc assign {rows cols order groups spare} {
 # to the strap on its left, and meet a TopMetal1 bus above the array. Bottom
 # plate tracks run down to Metal3 buses below it, so no TopMetal1 crosses them.
 proc array {name top nets rows cols order groups spare dummy} {
-    global pitch unit half_plate half_top track_pitch track_width strap_width bus_pitch bus_width
+    global pitch unit half_plate half_top reach track_pitch track_width strap_width bus_pitch bus_width
 
     load ${name}_build
     box values 0 0 0 0
@@ -123,6 +124,7 @@ proc array {name top nets rows cols order groups spare dummy} {
             set x [expr {$c * $pitch}]
             set y [expr {$r * $pitch}]
             place $cell $x $y
+            rect m5 [expr {$x - $half_plate}] [expr {$y - $reach}] [expr {$x + $half_plate}] [expr {$y + $reach}]
             set inner [expr {$r > 0 && $r < $n_rows - 1 && $c > 0 && $c < $n_cols - 1}]
             if {$inner} {
                 set net [dict get $sites [expr {$r - 1}],[expr {$c - 1}]]
@@ -172,7 +174,7 @@ proc array {name top nets rows cols order groups spare dummy} {
     set bus_high [expr {$bus_low + 2.0}]
     for {set c 1} {$c < $n_cols} {incr c} {
         set sx [expr {$c * $pitch - $pitch / 2.0}]
-        rect m6 [expr {$sx - $strap_width / 2}] [expr {-$half_plate}] [expr {$sx + $strap_width / 2}] $bus_high
+        rect m6 [expr {$sx - $strap_width / 2}] 0 [expr {$sx + $strap_width / 2}] $bus_high
     }
     set bus_left [expr {$pitch / 2.0 - $strap_width / 2}]
     set bus_right [expr {($n_cols - 1) * $pitch - $pitch / 2.0 + $strap_width / 2}]
@@ -204,7 +206,7 @@ proc finish {name pins out} {
 # SEGMENT ARRAY
 # The spare beside CX1 is one more dummy. CXH sits above the top-plate bus,
 # with its pin on a Metal5 tab on the far side from TOP.
-lassign [array seg_caps TOP {B1 B2 B4 B8 B16 B32 B64 B128} 16 16 {c0 r0 c1 r1 c2 r2 s0} \
+lassign [array seg_caps TOP {B128 B32 B8 B2 B1 B4 B16 B64} 16 16 {c0 r0 c1 r1 c2 r2 s0} \
     {B128 B64 B32 B16 B8 B4 B2 B1} dummy B128] pins x bus_high
 
 box values 0 0 0 0
