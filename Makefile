@@ -33,8 +33,16 @@ convert:
 	@$(MAKE) --no-print-directory all
 	@tclsh tcl/convert.tcl "$(VIN)" "$(CORNER)"
 
-levels mc array snr:
+levels mc snr:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# ARRAYS
+# Draws both arrays into build/layout, which the sign-off configurations name as their
+# layouts, then checks and extracts them in build/array and prints their ratios.
+array: build/xschem/seg_caps.spice build/xschem/step_caps.spice
+	tclsh layout/flow.tcl
+	signoff sim signoff/seg_caps.toml seg_ratio --corner $(CORNER) -j 1 --out build/array/seg_ratio
+	signoff sim signoff/step_caps.toml step_ratio --corner $(CORNER) -j 1 --out build/array/step_ratio
 
 # TESTS
 unit: all

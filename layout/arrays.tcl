@@ -27,8 +27,10 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A port with an area, so that the GDS carries it on the pin layer too.
 proc pin {name layer x y} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    box values [format %.3fum [expr {$x - 0.2}]] [format %.3fum [expr {$y - 0.2}]] \
+        [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y + 0.2}]]
     label $name c $layer
     port make
 }
@@ -185,7 +187,7 @@ proc array {name top nets rows cols order groups spare dummy} {
 
 # The generated cells are flattened away, so the GDS holds one cell whose
 # only labels are its ports.
-proc finish {name pins out} {
+proc finish {name ports pins out} {
     set children [cellname list children ${name}_build]
     flatten -nolabels $name
     load $name
@@ -193,8 +195,12 @@ proc finish {name pins out} {
     foreach child $children {
         cellname delete $child
     }
-    foreach {net layer x y} $pins {
-        pin $net $layer $x $y
+    foreach port $ports {
+        foreach {net layer x y} $pins {
+            if {$net eq $port} {
+                pin $net $layer $x $y
+            }
+        }
     }
     set here [pwd]
     cd $out
@@ -218,13 +224,13 @@ select clear
 rect m6 [expr {$x - 0.85}] [expr {$bus_high - 0.1}] [expr {$x + 0.85}] $y
 rect m5 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y + $small / 2.0 + 2.6}]
 lappend pins BH m5 $x [expr {$y + $small / 2.0 + 2.3}]
-finish seg_caps $pins $out
+finish seg_caps {TOP B1 B2 B4 B8 B16 B32 B64 B128 BH} $pins $out
 
 # STEP ARRAY
 # CF shares the array with the CY groups so that their ratio holds. The spare
 # beside CY1 is CYT, and the dummies sit on BYT, which the block ties to VCM.
 lassign [array step_caps SUM {BY1 BY2 BY4 BY8 BYT BUFO} 4 8 {c0 r0 c1 s0} \
     {BUFO BY8 BY4 BY2 BY1} BYT BYT] pins
-finish step_caps $pins $out
+finish step_caps {SUM BY1 BY2 BY4 BY8 BYT BUFO} $pins $out
 
 quit -noprompt
