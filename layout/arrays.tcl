@@ -15,7 +15,7 @@ set small 2.325
 set half_plate 7.3              ;# Metal5 plate, 0.6 um beyond the MIM
 set half_top 6.5                ;# TopMetal1 over the MIM contact, 0.2 um inside the MIM
 set reach 8.7                   ;# plates stretched along the column to cover the tracks
-set track_pitch 1.6
+set track_pitch 1.0
 set track_width 0.4
 set strap_width 1.7
 set bus_pitch 1.4
@@ -172,7 +172,7 @@ proc array {name top nets rows cols order groups spare dummy} {
     }
 
     # top-plate straps and bus
-    set bus_low [expr {$top_row_y + $half_plate + 2.7}]
+    set bus_low [expr {$top_row_y + $half_plate + 6.0}]
     set bus_high [expr {$bus_low + 2.0}]
     for {set c 1} {$c < $n_cols} {incr c} {
         set sx [expr {$c * $pitch - $pitch / 2.0}]
