@@ -229,7 +229,7 @@ finish seg_caps {TOP B1 B2 B4 B8 B16 B32 B64 B128 BH} $pins $out
 # STEP ARRAY
 # CF shares the array with the CY groups so that their ratio holds. The spare
 # beside CY1 is CYT, and the dummies sit on BYT, which the block ties to VCM.
-lassign [array step_caps SUM {BY1 BY2 BY4 BY8 BYT BUFO} 4 8 {c0 r0 c1 s0} \
+lassign [array step_caps SUM {BUFO BY8 BY2 BY1 BY4 BYT} 4 8 {c0 r0 c1 s0} \
     {BUFO BY8 BY4 BY2 BY1} BYT BYT] pins
 finish step_caps {SUM BY1 BY2 BY4 BY8 BYT BUFO} $pins $out
 

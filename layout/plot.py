@@ -1,4 +1,9 @@
+# Usage: $PYTHON_EXE layout/plot.py GDS PNG WIDTH NETS DUMMY
+# NETS lists the bottom-plate tracks left to right as arrays.tcl draws them, DUMMY the dummies' net.
+# Plates are coloured by the track that their via lands on, dummies grey.
+import os
 import sys
+import tempfile
 import klayout.db as db
 import klayout.lay as lay
 gds, png, width, nets, dummy = sys.argv[1], sys.argv[2], int(sys.argv[3]), sys.argv[4].split(","), sys.argv[5]
@@ -26,7 +31,7 @@ for plate in plates.each():
 extra = {"tm1": (tm1, 0x202020), "tv1": (tv1, 0x000000), "m3": (m3, 0x606060)}
 for name, (reg, _) in extra.items():
     layers[name] = out.layer(200 + len(layers), 0); cell.shapes(layers[name]).insert(reg)
-tmp = "/tmp/lay/view.gds"; out.write(tmp)
+tmp = os.path.join(tempfile.mkdtemp(), "view.gds"); out.write(tmp)
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -47,4 +52,3 @@ for key, li in layers.items():
 view.max_hier(); view.zoom_fit()
 b = out.top_cell().bbox()
 view.save_image(png, width, int(width * b.height() / b.width()))
-print({k: hex(extra[k][1] if k in extra else colors.get(k, 0)) for k in layers})

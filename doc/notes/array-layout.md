@@ -4,7 +4,10 @@ Both arrays are drawn by one Magic script, layout/arrays.tcl, from a single unit
 generator at 13.4 um square. CXH is the same generator at 2.325 um. The script places the units, draws
 the wiring with plain paint and flattens each array into one cell (seg_caps, step_caps) whose ports are
 those of the xschem leaf, in the same order. doc/seg_caps.png and doc/step_caps.png show the plates
-coloured by group (drawn from the GDS by layout/plot.py in KLayout).
+coloured by group, drawn from the GDS by layout/plot.py in KLayout. The colours run red, orange,
+yellow, light blue, dark blue, green, purple and pink in the track order of the script, that is CX128,
+CX32, CX8, CX2, CX1, CX4, CX16 and CX64, and CF, CY8, CY2, CY1, CY4 and CYT. Dummies are grey and
+TopMetal1 is hatched.
 
 ## Placement
 
@@ -79,7 +82,8 @@ top plate):
 The kit's model gives 271.5 fF for the bare unit at tt. The rest, about 2.8 fF, is the fringe from each
 unit's TopMetal1 and its stub onto its own plate, the same for every unit. Ct above counts only the
 charge that the bottom plates move onto TOP. The step array's mean unit is higher because CYT also
-collects the coupling from SUM to every dummy.
+collects the coupling from SUM to every dummy. The step array's table is from a later run than the
+segment array's, after a change that touched only the step array's track order (problem 5).
 
 ## Ratios
 
@@ -101,17 +105,16 @@ the error of the thrown CY bits over CF, times 2^k Cu, in halves of 2^k u.
 
 | corner | step level error (% of half step) | CY1 | CY8 | CYT | CF against the bank |
 |---|---|---|---|---|---|
-| tt_1v20_27 | 1.08 | -0.97% | -1.52% | +22.1% | -1.48% |
-| ss_1v08_m40 | 0.98 | -0.88% | -1.39% | +20.1% | -1.35% |
-| ss_1v08_85 | 0.98 | -0.88% | -1.39% | +20.1% | -1.35% |
-| ff_1v32_m40 | 1.19 | -1.07% | -1.69% | +24.4% | -1.64% |
+| tt_1v20_27 | 0.74 | -1.46% | -1.52% | +22.5% | -1.48% |
+| ss_1v08_m40 | 0.67 | -1.33% | -1.39% | +20.6% | -1.35% |
+| ss_1v08_85 | 0.67 | -1.33% | -1.39% | +20.5% | -1.35% |
+| ff_1v32_m40 | 0.82 | -1.61% | -1.69% | +25.0% | -1.64% |
 
 Both rows hold at every corner against their limit of 25% of the half step. The limit gives the
 arrays' systematic ratios a quarter of the specification's half step, and leaves the rest to the buffer,
 the comparator and the noise. The segment array's error is set by CX128, which carries about 160 fF more
 than its share from TOP to the dummies on B128. The step array's CY groups read low only because CYT,
-which is not part of any step, raises the mean. Against their share of CF, CY2 to CY8 are within 0.04%
-and CY1 is 0.5% high at tt.
+which is not part of any step, raises the mean. Against their share of CF, CY1 to CY8 are within 0.05% at tt.
 
 What was not run: random mismatch of the units (the ratio rows run without samples), resistance
 extraction, density and antenna rules, which signoff runs only on cells marked for them.
@@ -135,7 +138,10 @@ extraction, density and antenna rules, which signoff runs only on cells marked f
    largest groups on the outer tracks. Level error 15.4% to 18.8%. Then the tracks went to a 1.0 um
    pitch, 4.7 um from the straps, and the top-plate bus 3.3 um further from the top dummy row: 12.8% to
    15.5%, the figures above.
-5. **Dummies on B128.** TOP couples to the dummies through the edge units' TopMetal1 and the outer
+5. **CY1 on an outer track.** The step array first had BY1 on the track beside a strap, and CY1 read
+   0.5% high against its share of CF (level error 1.08% at tt). Fix: BUFO and BYT on the outer tracks,
+   which leaves CY1 within 0.03% (level error 0.74% at tt).
+6. **Dummies on B128.** TOP couples to the dummies through the edge units' TopMetal1 and the outer
    straps, and that lands on whichever net holds them. On B128 it is the largest term left in the
    segment array (CX128 +0.21% at tt). A cell port of its own for the dummies, tied to VCM in the block,
    would remove it, but the leaf's schematic has no such port.
