@@ -6,10 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VIN ?= 0.2113
 CORNER ?= tt_1v20_27
 SEEDS ?= 40
+LAYOUTS := build/layout/seg_caps.gds build/layout/step_caps.gds
 
-.PHONY: all netlists rtl convert sweep crossings levels mc array snr test unit tcltest signoff clean
+.PHONY: all netlists rtl layout convert sweep crossings levels mc array snr test unit tcltest signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -42,8 +43,23 @@ crossings: all
 mc: all
 	@tclsh tcl/mc.tcl "$(SEEDS)"
 
-levels array snr:
+levels snr:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# ARRAYS
+# Draws both arrays into build/layout, which the sign-off configurations name as their
+# layouts, then checks and extracts them in build/array and prints their ratios.
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/arrays.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/arrays.tcl > build/layout/draw.log 2>&1 || { cat build/layout/draw.log >&2; exit 1; }
+	@test -s build/layout/seg_caps.gds && test -s build/layout/step_caps.gds
+
+array: build/xschem/seg_caps.spice build/xschem/step_caps.spice
+	tclsh layout/flow.tcl
+	signoff sim signoff/seg_caps.toml seg_ratio --corner $(CORNER) -j 1 --out build/array/seg_ratio
+	signoff sim signoff/step_caps.toml step_ratio --corner $(CORNER) -j 1 --out build/array/step_ratio
 
 # TESTS
 unit: all
