@@ -7,6 +7,7 @@
 vsrc vsrc 0 {vcm+xin}
 rsrc vsrc vin 600
 
+.save v(pcm) v(pcm_valid) v(xcore.top) i(vdd)
 .tran 20n {trst+tframe}
 
 * CODE AND RESIDUE

@@ -17,6 +17,7 @@ vsrc vsrc 0 pwl(0 {vcm+x1}
 + )
 rsrc vsrc vin 600
 
+.save v(pcm) v(pcm_valid) v(xcore.top) i(vdd)
 .tran 20n {trst+8*tframe}
 
 * CODES AND RESIDUES
