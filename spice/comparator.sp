@@ -13,7 +13,12 @@ xloops TOP VCM AZ GSR ACQ STROBE DEC IBC PO PO GO GO CA VDD VSS comparator_loops
 xpre VCM TOP PO FB CA AZ IBC VDD VSS preamp
 
 * ACQUISITION CAPACITOR SWITCH
-xacq ACQ PO CA VDD VSS tgate
+* Four switches in parallel, so that the acquisition capacitor stays on PO up to the autozero
+* loop's crossover. Behind one switch it falls away near 100 kHz and the loop's noise on TOP rises.
+xacq1 ACQ PO CA VDD VSS tgate
+xacq2 ACQ PO CA VDD VSS tgate
+xacq3 ACQ PO CA VDD VSS tgate
+xacq4 ACQ PO CA VDD VSS tgate
 
 * GAIN STAGE
 xgs PO GO GFB GREF GSR IBC VDD VSS gain_stage

@@ -24,12 +24,12 @@ C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CPB model=cap_cmim w=60e-6 l=60e-6 m=
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=PB}
 C {lab_pin.sym} 260 30 0 0 {name=l6 lab=VDD}
 T {keeps the diode's noise off the tail} 290 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MT l=0.5u w=20u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MT l=0.5u w=20u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=l7 lab=PB}
 C {lab_pin.sym} 540 -30 0 1 {name=l8 lab=VDD}
 C {lab_pin.sym} 540 30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 540 0 0 1 {name=l10 lab=VDD}
-T {40 uA, about 0.1 V across at ss -40 C} 580 40 0 0 0.2 0.2 {}
+T {60 uA: the output recovers from its clamp within the resolve time on 70 pF} 580 40 0 0 0.2 0.2 {}
 T {input pair} 0 90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M1 l=0.3u w=10u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l11 lab=VCM}
@@ -116,23 +116,23 @@ C {lab_pin.sym} 20 930 0 1 {name=l66 lab=AZD}
 C {lab_pin.sym} 20 990 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 960 0 1 {name=l68 lab=VSS}
 T {autozero switch} 0 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MSN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1120 0 0 {name=l69 lab=AZN}
 C {lab_pin.sym} 20 1090 0 1 {name=l70 lab=FB}
 C {lab_pin.sym} 20 1150 0 1 {name=l71 lab=MZ}
 C {lab_pin.sym} 20 1120 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1120 0 0 {name=MSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1120 0 0 {name=MSP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 1120 0 0 {name=l73 lab=AZB}
 C {lab_pin.sym} 280 1090 0 1 {name=l74 lab=FB}
 C {lab_pin.sym} 280 1150 0 1 {name=l75 lab=MZ}
 C {lab_pin.sym} 280 1120 0 1 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=MTN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=MTN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1120 0 0 {name=l77 lab=AZN}
 C {lab_pin.sym} 540 1090 0 1 {name=l78 lab=MZ}
 C {lab_pin.sym} 540 1150 0 1 {name=l79 lab=TOP}
 C {lab_pin.sym} 540 1120 0 1 {name=l80 lab=VSS}
-T {equal halves so that their charges cancel on TOP} 580 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1120 0 0 {name=MTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {equal halves, so that their charges cancel on TOP. 8u each, so that the 70 pF on TOP settles well within the acquisition} 580 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1120 0 0 {name=MTP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 1120 0 0 {name=l81 lab=AZB}
 C {lab_pin.sym} 800 1090 0 1 {name=l82 lab=MZ}
 C {lab_pin.sym} 800 1150 0 1 {name=l83 lab=TOP}
@@ -144,10 +144,10 @@ C {lab_pin.sym} 1060 1150 0 1 {name=l87 lab=VCM}
 C {lab_pin.sym} 1060 1120 0 1 {name=l88 lab=VSS}
 T {holds the middle at VCM while open, so no open end on TOP sees a rail} 1100 1160 0 0 0.2 0.2 {}
 T {acquisition capacitor} 0 1210 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CA model=cap_cmim w=30e-6 l=30e-6 m=120 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CA model=cap_cmim w=30e-6 l=30e-6 m=100 spiceprefix=X}
 C {lab_pin.sym} 0 1250 0 0 {name=l89 lab=CA}
 C {lab_pin.sym} 0 1310 0 0 {name=l90 lab=VSS}
-T {164 pF, on OUT through the ACQ switch until clock 15} 30 1320 0 0 0.2 0.2 {}
+T {137 pF, about 2 Ct, on OUT through the ACQ switch until clock 15} 30 1320 0 0 0.2 0.2 {}
 T {gate current balance} 0 1370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MK l=3.2u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1440 0 0 {name=l91 lab=TOP}

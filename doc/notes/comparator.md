@@ -66,6 +66,32 @@ back through the pair's gate-drain capacitance, so the deck runs three times and
 bottom-plate offsets by a secant search until the overdrive that reaches TOP is 37 uV. It prints that
 overdrive (overdrive_a_uv, overdrive_b_uv), which came out between 36.8 and 37.1 uV.
 
+## First cut on the larger unit
+
+The first cut on the 13.4 um unit (Ct near 70 pF) keeps the circuit above with four changes: autozero
+switch halves of 8u instead of 2u, an acquisition capacitor of 137 pF (about 2 Ct) instead of 164 pF,
+four tgate switches in parallel onto it instead of one, and a 60 uA tail instead of 40 uA. The threshold
+hold is not addressed yet. Figures are schematic, from signoff sim on each bench.
+
+| figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
+|---|---|---|---|---|---|
+| comp_step.t_resolve_us | 1.15 | 1.15 | 1.45 | 0.75 | 2.0 max |
+| az_loop.pm_deg | 87.6 | 116.0 | 85.5 | 90.0 | 60 min |
+| gs_loop.pm_deg | 88.8 | 79.4 | 86.3 | 89.1 | 60 min |
+| comp_noise.vn_in_uv | | | 13.6 | | 16 max |
+
+comp_hold on the ff corner at 85 C prints 259 uV at 1.08 V and 297 uV at 1.32 V, against the project's
+50 uV.
+
+With only the unit enlarged, comp_step printed 99 for one polarity at ss_1v08_85 and 1.75 us at
+ss_1v08_m40. On 70 pF the pair's gate-drain capacitance no longer feeds the output back onto TOP, which
+had sped up the output's recovery from its clamp, so the output now settles with the preamplifier's
+own time constant (about 0.38 us). The 60 uA tail shortens it. An 80 uA tail gave 1.15 us at ss_1v08_85
+but 15.9 uV of noise.
+
+One tgate onto the acquisition capacitor falls away near 100 kHz, below the autozero loop's crossover,
+so the loop's noise held on TOP rose to 12.7 uV (vn_in_uv 14.5). Four in parallel gave 12.2 uV.
+
 ## Planted fault
 
 The planted fault gs_reset_on_cascode ties the gain-stage reset switch to the cascode node instead of
