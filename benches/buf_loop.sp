@@ -24,11 +24,20 @@ ldc BUFO ndc 1G
 vshift ndc SUMA {shift}
 
 * CX128 and the open switches on BUFO and on its bottom plate
-xbf128 BFEN BUFO b128 VDD 0 tgate
+xbf128a BFEN BUFO b128 VDD 0 tgate
+xbf128b BFEN BUFO b128 VDD 0 tgate
+xbf128c BFEN BUFO b128 VDD 0 tgate
+xbf128d BFEN BUFO b128 VDD 0 tgate
 xcx VCM VCM VCM VCM VCM VCM VCM VCM b128 VCM seg_caps
-xwb128 b128 0 cparasitic C=390f
-xin128 0 b128 VCM VDD 0 tgate
-xcm128 0 b128 VCM VDD 0 tgate
+xwb128 b128 0 cparasitic C=1.9p
+xin128a 0 b128 VCM VDD 0 tgate
+xin128b 0 b128 VCM VDD 0 tgate
+xin128c 0 b128 VCM VDD 0 tgate
+xin128d 0 b128 VCM VDD 0 tgate
+xcm128a 0 b128 VCM VDD 0 tgate
+xcm128b 0 b128 VCM VDD 0 tgate
+xcm128c 0 b128 VCM VDD 0 tgate
+xcm128d 0 b128 VCM VDD 0 tgate
 xrp128 0 b128 VRP VDD 0 tgate
 xrn128 0 b128 VRN VDD 0 tgate
 xbf1 0 BUFO VCM VDD 0 tgate
@@ -37,8 +46,10 @@ xbf4 0 BUFO VCM VDD 0 tgate
 xbf8 0 BUFO VCM VDD 0 tgate
 xbf16 0 BUFO VCM VDD 0 tgate
 xbf32 0 BUFO VCM VDD 0 tgate
-xbf64 0 BUFO VCM VDD 0 tgate
-xwbufo BUFO 0 cparasitic C=120f
+xbf64a 0 BUFO VCM VDD 0 tgate
+xbf64b 0 BUFO VCM VDD 0 tgate
+xbf64c 0 BUFO VCM VDD 0 tgate
+xwbufo BUFO 0 cparasitic C=240f
 .ends
 
 * SUPPLY

@@ -52,18 +52,37 @@ xn32 RN32 B32 VRN VDD VSS tgate
 xb32 BF32 B32 BUFO VDD VSS tgate
 
 * GROUP 64
-xi64 IN64 B64 VIN VDD VSS tgate
-xc64 CM64 B64 VCM VDD VSS tgate
+* VIN, VCM and BUFO switches in three parallel leaves, so CX64 settles in about
+* the time of the smaller groups through one leaf.
+xi64a IN64 B64 VIN VDD VSS tgate
+xi64b IN64 B64 VIN VDD VSS tgate
+xi64c IN64 B64 VIN VDD VSS tgate
+xc64a CM64 B64 VCM VDD VSS tgate
+xc64b CM64 B64 VCM VDD VSS tgate
+xc64c CM64 B64 VCM VDD VSS tgate
 xp64 RP64 B64 VRP VDD VSS tgate
 xn64 RN64 B64 VRN VDD VSS tgate
-xb64 BF64 B64 BUFO VDD VSS tgate
+xb64a BF64 B64 BUFO VDD VSS tgate
+xb64b BF64 B64 BUFO VDD VSS tgate
+xb64c BF64 B64 BUFO VDD VSS tgate
 
 * GROUP 128
-xi128 IN128 B128 VIN VDD VSS tgate
-xc128 CM128 B128 VCM VDD VSS tgate
+* Four parallel leaves on VIN, VCM and BUFO. The reference switches stay single,
+* because VRP and VRN keep one half of the gate well on.
+xi128a IN128 B128 VIN VDD VSS tgate
+xi128b IN128 B128 VIN VDD VSS tgate
+xi128c IN128 B128 VIN VDD VSS tgate
+xi128d IN128 B128 VIN VDD VSS tgate
+xc128a CM128 B128 VCM VDD VSS tgate
+xc128b CM128 B128 VCM VDD VSS tgate
+xc128c CM128 B128 VCM VDD VSS tgate
+xc128d CM128 B128 VCM VDD VSS tgate
 xp128 RP128 B128 VRP VDD VSS tgate
 xn128 RN128 B128 VRN VDD VSS tgate
-xb128 BF128 B128 BUFO VDD VSS tgate
+xb128a BF128 B128 BUFO VDD VSS tgate
+xb128b BF128 B128 BUFO VDD VSS tgate
+xb128c BF128 B128 BUFO VDD VSS tgate
+xb128d BF128 B128 BUFO VDD VSS tgate
 
 * ZERO SHIFT
 xih INH BH VIN VDD VSS tgate

@@ -61,18 +61,19 @@ for 0.5 mV offset sigma, L = 8u for gain} 600 -140 0 0 0.2 0.2 {}
 T {W/L = 4 keeps X high, so the pair
 stays saturated at ss 85 C} 600 -460 0 0 0.2 0.2 {}
 T {output stage} 1000 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=M9 l=1u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=M9 l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -400 0 0 {name=l39 lab=Y}
 C {lab_pin.sym} 1020 -430 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1020 -400 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1020 -370 0 1 {name=l42 lab=OUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=M10 l=8u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=M10 l=8u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l43 lab=NB}
 C {lab_pin.sym} 1020 -230 0 1 {name=l44 lab=OUT}
 C {lab_pin.sym} 1020 -200 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1020 -170 0 1 {name=l46 lab=VSS}
-T {24 uA, sized so that Y sits at X} 1040 -460 0 0 0.2 0.2 {}
-T {twelve tail units, 24 uA} 1040 -140 0 0 0.2 0.2 {}
+T {96 uA for the load pole of CX128,
+sized so that Y sits at X} 1040 -460 0 0 0.2 0.2 {}
+T {24 tail units, 96 uA} 1040 -140 0 0 0.2 0.2 {}
 T {compensation} 1300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 0 {name=l47 lab=Y}
@@ -81,7 +82,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 -250 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6
 C {lab_pin.sym} 1300 -280 0 0 {name=l49 lab=YC}
 C {lab_pin.sym} 1300 -220 0 0 {name=l50 lab=OUT}
 T {10k puts the Miller zero in the left
-half plane, about twice 1/gm of M9} 1340 -430 0 0 0.2 0.2 {}
+half plane, near 7 MHz} 1340 -430 0 0 0.2 0.2 {}
 T {2.5 pF for a GBW near 1.5 MHz at ss 85 C} 1340 -270 0 0 0.2 0.2 {}
 T {wires} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 100 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
