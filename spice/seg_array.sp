@@ -91,16 +91,16 @@ xph RPH BH VRP VDD VSS tgate
 xnh RNH BH VRN VDD VSS tgate
 
 * WIRE LOADS
-* Bottom plates carry the Metal5 plate's substrate capacitance, about 4% of the
-* MIM, plus routing; TOP carries its routing and the switch diffusions sit in the devices.
-xwt TOP VSS cparasitic C=300f
-xw1 B1 VSS cparasitic C=25f
-xw2 B2 VSS cparasitic C=40f
-xw4 B4 VSS cparasitic C=70f
-xw8 B8 VSS cparasitic C=130f
-xw16 B16 VSS cparasitic C=250f
-xw32 B32 VSS cparasitic C=480f
-xw64 B64 VSS cparasitic C=950f
-xw128 B128 VSS cparasitic C=1.9p
+* The array's plates and its own wiring come from its extraction. These are the
+* runs from its pins to the switch bank, and TOP's run to the comparator.
+xwt TOP VSS cparasitic C=100f
+xw1 B1 VSS cparasitic C=20f
+xw2 B2 VSS cparasitic C=20f
+xw4 B4 VSS cparasitic C=20f
+xw8 B8 VSS cparasitic C=20f
+xw16 B16 VSS cparasitic C=20f
+xw32 B32 VSS cparasitic C=20f
+xw64 B64 VSS cparasitic C=30f
+xw128 B128 VSS cparasitic C=40f
 xwh BH VSS cparasitic C=10f
 .ends

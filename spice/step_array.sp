@@ -27,12 +27,12 @@ xp8 Y8P BY8 VRP VDD VSS tgate
 xn8 Y8N BY8 VRN VDD VSS tgate
 
 * WIRE LOADS
-* Bottom plates carry the Metal5 plate's substrate capacitance, about 4% of the
-* MIM, plus routing. CF's bottom plates and their strap hang on BUFO.
-xws SUM VSS cparasitic C=60f
-xw1 BY1 VSS cparasitic C=25f
-xw2 BY2 VSS cparasitic C=40f
-xw4 BY4 VSS cparasitic C=70f
-xw8 BY8 VSS cparasitic C=130f
-xwf BUFO VSS cparasitic C=200f
+* The array's plates and its own wiring come from its extraction. These are the
+* runs from its pins to the switches and to the buffer.
+xws SUM VSS cparasitic C=30f
+xw1 BY1 VSS cparasitic C=10f
+xw2 BY2 VSS cparasitic C=10f
+xw4 BY4 VSS cparasitic C=10f
+xw8 BY8 VSS cparasitic C=10f
+xwf BUFO VSS cparasitic C=30f
 .ends
