@@ -66,7 +66,7 @@ xcm128b cm128 b128 vcm vdd 0 tgate
 xcm128c cm128 b128 vcm vdd 0 tgate
 xcm128d cm128 b128 vcm vdd 0 tgate
 xcx vcm vcm vcm vcm vcm vcm vcm vcm b128 vcm seg_caps
-xwb128 b128 0 cparasitic C=1.9p
+xwb128 b128 0 cparasitic C=40f
 
 .control
 set num_threads=1

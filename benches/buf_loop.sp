@@ -23,21 +23,22 @@ xrst RSTEN SUMA BUFO VDD 0 tgate
 ldc BUFO ndc 1G
 vshift ndc SUMA {shift}
 
-* CX128 and the open switches on BUFO and on its bottom plate
+* CX128 and the switches on BUFO and on its bottom plate. In the follower state
+* CX128 sits on VCM, as from clock 1 of slot 11.
 xbf128a BFEN BUFO b128 VDD 0 tgate
 xbf128b BFEN BUFO b128 VDD 0 tgate
 xbf128c BFEN BUFO b128 VDD 0 tgate
 xbf128d BFEN BUFO b128 VDD 0 tgate
 xcx VCM VCM VCM VCM VCM VCM VCM VCM b128 VCM seg_caps
-xwb128 b128 0 cparasitic C=1.9p
+xwb128 b128 0 cparasitic C=40f
 xin128a 0 b128 VCM VDD 0 tgate
 xin128b 0 b128 VCM VDD 0 tgate
 xin128c 0 b128 VCM VDD 0 tgate
 xin128d 0 b128 VCM VDD 0 tgate
-xcm128a 0 b128 VCM VDD 0 tgate
-xcm128b 0 b128 VCM VDD 0 tgate
-xcm128c 0 b128 VCM VDD 0 tgate
-xcm128d 0 b128 VCM VDD 0 tgate
+xcm128a RSTEN b128 VCM VDD 0 tgate
+xcm128b RSTEN b128 VCM VDD 0 tgate
+xcm128c RSTEN b128 VCM VDD 0 tgate
+xcm128d RSTEN b128 VCM VDD 0 tgate
 xrp128 0 b128 VRP VDD 0 tgate
 xrn128 0 b128 VRN VDD 0 tgate
 xbf1 0 BUFO VCM VDD 0 tgate
