@@ -140,3 +140,64 @@ acquisition and hold. A third reading then checked the fixes and found three mor
      - The reason is now the sampled noise and the clipping of item 11. aperture_ns is taken from the
        autozero switch's own gate edge, with both a lower and an upper bound.
      - slew1 at every corner.
+
+Review of the larger array
+--------------------------
+
+The first circuit met the typical rows but missed the codes at the other corners, because gate
+tunnelling in the preamplifier's thin-oxide pair moved TOP while it held, and its noise sat at the
+autozero switch's kT/Ct floor. The plan raised the unit to a 13.4 um square (Ct near 70 pF), and one
+fresh reviewer worked cases through the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - Ct alone does not close the hold. Part of the drift sits on the gain-stage input and part follows
+       the residue's sign, so the larger unit alone left 259 to 301 uV at ff, and the segment-3 margin
+       of (3,2,-) fails once drift is counted with buffer error, offset and noise.
+     - serious
+     - Cu at 271 fF, an input whose gate current does not follow TOP, and the drift counted in the code
+       margin.
+     - comp_hold at the four corners (comp_hold_corners) and on the ff corner at -40 C and 85 C at both
+       supply ends (comp_hold), and convert8 at every corner and at ff 85 C at both supply ends.
+   * - 18
+     - comp_hold ran only at ff 85 C, where the balancing NMOS happened to cancel the pair's current. At
+       ff -40 C the two part by about 300 pA.
+     - serious
+     - The balancing NMOS is judged at every corner or left out.
+     - comp_hold_corners, and comp_hold's four combinations on the ff corner.
+   * - 19
+     - Two 2 um autozero halves in series take 7 to 10 us to settle 70 pF at ss -40 C, more than the
+       acquisition at the 16 kHz stretch.
+     - degrades
+     - Halves four times wider (8 um).
+     - az_loop at four corners with the new Ct and Ca, and the 16 kHz stretch rows.
+   * - 20
+     - An 8-clock decision slot leaves 3.24 us from make to strobe at 8 kHz and 1.62 us at the stretch,
+       below the comparator's 2.0 us.
+     - degrades
+     - Decision slots stay at 16 clocks. Shorter slots are a lever for the hold only at 10 or 12 clocks.
+     - comp_step at four corners and the stretch rows.
+   * - 21
+     - With Ca near Ct the noise held on TOP is (1 + n_f) kT / (2 Ct), so the whole estimate is 12.6 to
+       14 uV rather than 12.
+     - degrades
+     - The target is 13 uV with Ca between Ct and 2 Ct.
+     - comp_noise at ss_1v08_85 prints each part.
+   * - 22
+     - Deciding the segment bits on clock 1 with a late trial would raise the residue's time integral
+       on TOP by about 57% for comp_hold's input.
+     - serious
+     - The change was withdrawn, and the make stays on clock 1 of every decision slot.
+     - None needed while the change stays withdrawn. tests/seq_tb.sv checks the make clock.
+
+Minor, fixed in the plan: BUFO into 35 pF through a single switch leaf reaches 0.1% only after about
+1.7 us, so the VIN, VCM and BUFO switches of CX64 and CX128 are three and four leaves in parallel
+(buf_error prints settle_us, the project row buf_settle).
