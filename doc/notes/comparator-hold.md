@@ -127,3 +127,89 @@ Sizing alone does not. The noise row needs the present gate area on TOP, and tha
 carries about 11 nS at ff 85 C. The leads are an input whose source and drain both follow TOP, so that
 its gate current stays constant and a balance can cancel it, with a balance that tracks the pair across
 corners, and a gain-stage input with less gate current on G.
+
+## On the larger unit
+
+With the 13.4 um unit, Ct is near 70 pF (about 55 pF with the fast corner's capacitors). The first cut
+on it (note Comparator, section First cut on the larger unit) keeps the pair and MK, with autozero
+switch halves four times wider. comp_hold (schematic, signoff sim at each point) gives:
+
+| point | drift_neg_uv | drift_pos_uv | drift_uv | gain_top_to_g |
+|---|---|---|---|---|
+| tt_1v20_27 | 66.5 | 141.3 | 141.3 | -52.1 |
+| ss_1v08_m40 | 34.3 | 50.5 | 50.5 | -54.2 |
+| ss_1v08_85 | 36.1 | 64.4 | 64.4 | -39.8 |
+| ff_1v32_m40 | 131.3 | 301.0 | 301.0 | -61.9 |
+| ff, -40 C, 1.08 V | 120.3 | 283.5 | 283.5 | -63.1 |
+| ff, 85 C, 1.08 V | 104.9 | 259.5 | 259.5 | -30.3 |
+| ff, 85 C, 1.32 V | 68.1 | 296.8 | 296.8 | -30.1 |
+
+The project's 50 uV is met at ss_1v08_m40 only, so the row stays open.
+
+### Gate current of a single device
+
+Op runs of one 10u/0.3u PMOS with m = 128 (bulk at source) at ff 85 C show that the tunnelling
+current behaves as two conductances, gate to source and gate to drain, each about 3 nS for the
+1280 um at ff 85 C, and about a third of that at ff -40 C. The channel length barely matters: at
+Vsg 0.2 V and the drain at the gate's level, L = 0.13, 0.3 and 1 um give 634, 642 and 697 pA. The
+current therefore scales with width, and the gate area can be spent on flicker without adding
+gate current.
+
+For a follower at constant current (bulk at source, drain held), only the drain's part follows TOP:
+
+| device, 20 or 30 uA | drain | ff 85 C | ff -40 C |
+|---|---|---|---|
+| PMOS 320u/1.2u | at 0 V | 0.83 pA/mV | 0.45 pA/mV |
+| PMOS 1280u/0.3u | at 0 V | 4.0 pA/mV | 1.5 pA/mV |
+| NMOS 640u/1.2u | at the supply | 4.0 pA/mV | 1.1 pA/mV |
+| NMOS 640u/1.2u | 0.3 V above its source | 1.4 pA/mV | 0.39 pA/mV |
+
+In a pair, by contrast, the TOP-side device's source follows the tail and its drain follows the
+output, so the current into TOP steps with the residue's sign.
+
+### Attempts on the larger unit
+
+Attempts 15 to 19 ran through signoff sim on a private copy of the tree (schematic). In 16 to 19
+the VCM-side gate is a second held node, CB, of 256 units (the same cap_cmim as the array), reset
+through a copy of the autozero switch and released with GSR on clock 13, one clock before the
+autozero release. The loop then carries TOP after CB for that clock, so CB's own kT/C is tracked.
+Both inputs carry the same devices at the same terminal voltages, so their constant gate currents
+cancel at every corner.
+
+| attempt | change | comp_hold | other rows |
+|---|---|---|---|
+| 14 | first cut on the larger unit, above | 259/297 uV at ff 85 C, 283/301 uV at ff -40 C | comp_noise 13.6 uV, comp_step at most 1.45 us |
+| 15 | PMOS followers (320u/1.2u, drain at ground) on TOP and CB, an NMOS pair on their outputs, NMOS level shift from the output to the autozero switch | not run | az_loop dc gain 28 dB: the NMOS pair's output conductance in weak inversion is 0.5 to 1.2 of its current per volt at any length from 0.5 to 8 um |
+| 16 | PMOS followers (640u/1.2u, 30 uA, drain at ground, bulk at source) on TOP and CB; the first cut's pair, mirror and output on the follower outputs; an NMOS level shift from the output to the autozero switch, switched on with AZ; CB precharged from a replica follower at VCM - Vsg; NMOS-only T switches, TOP near 0.15 to 0.33 V | 13.1/36.2 uV at ff 85 C, 1.08 V; 8.0/6.3 uV at ff -40 C, 1.32 V | comp_noise 19.8 uV |
+| 17 | 16 retuned for noise: followers 60 to 120 uA, pair 1920u/0.45u, 40 uA tail, filtered bias and CB reference lines, larger output capacitor | not rerun | comp_noise 17.3 uV at the first cut's output capacitor, 15.96 uV with 7.4 pF on the output and about 100 pF of added filter MIM, where comp_step prints 99 at ss_1v08_85 and the comparator draws 281 uA |
+| 18 | NMOS followers (640u/1.2u, 30 uA) with drains held 0.3 to 0.45 V above their sources by PMOS followers, pair bulk at the supply, no level shift | not run | comp_noise 22.5 uV |
+| 19 | first cut with only CB and its switch added, MK removed | 526/29 uV at ff 85 C, 1.08 V | comp_noise 15.3 uV |
+
+In attempt 16, op runs with TOP and CB forced (hold state, ff 85 C, 1.08 V) give equal currents at
+equal levels and a difference of 1.2 pA per mV of residue, the followers' drain part. In the
+transient the TOP-side follower's gate current averages 101 and 124 pA over the two frames against
+114 pA on CB, as that slope predicts, and CB itself moves 171 uV in each frame. What remains is a
+part of about 15 pA that no device current accounts for, and inserting a 0 V source between the
+array and TOP moved both frames by about 10 uV (11.4/37.5 against 21.1/28.6 uV with reltol 1e-5). At
+this level comp_hold therefore reads to about 10 uV. G carried -17 uV of the 36 uV frame at 85 C,
+because the preamplifier's gain at ff 85 C, 1.08 V is lowest there.
+
+Attempt 19 confirms that the twin alone does not help a pair: with the constant parts cancelled,
+the part that follows the residue's sign is left whole.
+
+### What stands
+
+The committed comparator is the first cut (attempt 14), because it is the only one that keeps the
+noise row. The row stays open at 301 uV (ff_1v32_m40), with 50.5 uV its best corner.
+
+An input whose gate current does not follow TOP (attempt 16) meets the hold with margin at both ff
+temperatures, and its balance holds by construction. It costs a second stage of noise: the followers,
+their current sources and the level shift add about 9 uV in root-sum to the part held on TOP. Closing
+both rows needs that noise bought back. The directions left are a slower autozero loop with CB
+released earlier than one clock before the autozero (a new control from the sequencer), an output
+stage for the autozero loop with its own capacitor so that the switch's kT/C divides as in the first
+cut, and output clamps near the balance so that a larger output capacitor still resolves in 2 us.
+A shorter hold was not run: on the first cut the drift follows the hold time roughly in proportion
+(the architecture's Frame timing section has the scaled figures), so 10-clock slots would still leave
+about 190 uV at ff.
+

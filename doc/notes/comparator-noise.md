@@ -64,3 +64,43 @@ current on TOP. The bias diode's noise reached TOP through the tail until its li
 The row is met by 0.2 uV, and most of what is left is the part held on TOP. The switch floor above
 leaves little room, so further gains come from a lower noise factor of the pair (more width, at a cost
 in alpha and gate current) or from a larger acquisition capacitor.
+
+## On the larger unit
+
+With Ct near 70 pF the switch's floor kT Ca / (Ct (Ct + Ca)) falls to about 7 uV at 85 C. All runs
+are comp_noise at ss_1v08_85 (schematic).
+
+| attempt | change | vn_compare_uv | vn_az_uv | vn_stored_uv | vn_in_uv |
+|---|---|---|---|---|---|
+| 12 | unit enlarged only | 6.6 | 9.9 | 2.1 | 12.1 |
+| 13 | autozero switch halves 8u, Ca 137 pF behind one tgate | 6.6 | 12.7 | 2.1 | 14.5 |
+| 14 | the same behind four tgates in parallel | 6.6 | 12.2 | 2.1 | 14.0 |
+| 15 | tail 80 uA | 8.4 | 13.3 | 2.1 | 15.9 |
+| 16 | tail 60 uA, kept (first cut) | 6.3 | 11.9 | 1.9 | 13.6 |
+
+Behind one tgate the acquisition capacitor falls away near 100 kHz, below the autozero loop's
+crossover, once the wider switch has raised that crossover from 0.13 to 1.5 MHz (az_loop at
+ss_1v08_m40), and the loop's own noise on TOP rises. At 80 uA the noise rose instead of falling
+(not analysed further), so 60 uA was kept for the resolve time (note Comparator).
+
+The designs tried for the threshold hold (note Comparator threshold hold) add a stage in front of
+the pair, and its noise did not come back under the row:
+
+| hold attempt | vn_compare_uv | vn_az_uv | vn_in_uv |
+|---|---|---|---|
+| 16, followers at 30 uA | 10.3 | 16.9 | 19.8 |
+| 17, followers at 60 uA, long current sources, filtered references | 10.0 | 15.4 | 18.5 |
+| 17, followers at 120 uA | 9.5 | 14.9 | 17.8 |
+| 17, second-stage pair 1920u/0.45u | 8.2 | 15.1 | 17.3 |
+| 17, 40 uA tail, 5.4 pF on the output | 6.2 | 15.3 | 16.6 |
+| 17, 7.4 pF on the output, 15, 60 and 22 pF on the reference lines, 960u followers | 5.7 | 14.8 | 15.96 |
+| 18, NMOS followers | 15.0 | 16.0 | 22.5 |
+| 19, pair with CB only | 7.4 | 13.3 | 15.3 |
+
+For these designs the held part is measured between TOP and CB, since the decision compares the
+two. Its largest terms in attempt 17 are the autozero switch and level shift together (about
+9 uV, the kT/Ct of the series resistance that feeds TOP, because the level shift keeps Ca off the
+switch), the second-stage pair (about 7 uV), the two followers (about 6 uV) and the filter devices on
+the reference lines (about 4 uV). PSP's induced gate noise (the igig source) is a visible part of
+every large device here, about 2 uV each, since the band runs to 10 MHz.
+

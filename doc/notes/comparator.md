@@ -15,7 +15,7 @@ closes them.
 | VCM | analog | 0.55 V reference, the preamplifier's other input and the hold level of the switch middles |
 | AZ | logic in | autozero switch, preamplifier output to TOP, closed while high |
 | GSR | logic in | gain-stage reset, closed while high |
-| ACQ | logic in | puts the 164 pF acquisition capacitor on the preamplifier output while high |
+| ACQ | logic in | puts the 137 pF acquisition capacitor on the preamplifier output while high |
 | STROBE | logic in | latch decides on the rising edge and holds while high |
 | DEC | logic out | 1 when TOP is below its autozero level, held while STROBE is high |
 | IBC | analog | 10 uA sunk by the bias leaf, taken through a PMOS diode to VDD |
@@ -26,14 +26,16 @@ Every logic input drives an inverter pair inside its leaf before it reaches a sw
 ## Design
 
 - Preamplifier. A 1280 um PMOS pair (10u/0.3u, 128 on each side) in weak inversion with its bulk at
-  its source, on a 40 uA tail, with an 8u/8u NMOS mirror. Its gain is 36 to 40 dB. A follower clamp
+  its source, on a 60 uA tail, with an 8u/8u NMOS mirror. Its gain is 36 to 40 dB. A follower clamp
   keeps the output above about 0.3 V. The output carries 2.9 pF, which narrows the compare-phase noise
   band, and the bias line carries 5.5 pF, which keeps the diode's noise off the tail.
-- Gate-current balance. A 3.2u square NMOS gate on TOP draws about what the pair's gates push into
-  TOP at ff 85 C (see the note Comparator threshold hold).
-- Autozero switch. Two series CMOS halves (2u each side), with the middle node pulled to VCM by a
-  small NMOS once both halves have opened, so that no open end on TOP sees a rail.
-- Acquisition capacitor. 164 pF of cap_cmim on the output through the tgate leaf, until clock 15.
+- Gate-current balance. A 3.2u square NMOS gate on TOP draws about what the pair's gates pushed into
+  TOP at ff 85 C in the first circuit (see the note Comparator threshold hold).
+- Autozero switch. Two series CMOS halves (8u each side), with the middle node pulled to VCM by a
+  small NMOS once both halves have opened, so that no open end on TOP sees a rail. Two 2u halves in
+  series are about 140 kohm at ss -40 C, too slow for the 70 pF on TOP.
+- Acquisition capacitor. 137 pF of cap_cmim (about 2 Ct) on the output through four tgate leaves in
+  parallel, until clock 15. Behind a single tgate it falls away below the autozero loop's crossover.
 - Gain stage. 1.19 pF coupling and 0.80 pF to ground, so that G moves 0.6 of the preamplifier output
   and stays 0.2 V inside the rails. A 4u/0.13u NMOS input with a cascode and a 10 uA PMOS load, reset
   through a T switch whose middle is held at the replica's trip point while open.
@@ -44,54 +46,54 @@ Every logic input drives an inverter pair inside its leaf before it reaches a sw
 
 ## Results
 
-All figures are schematic, from signoff sim on each bench at each corner.
+All figures are schematic, from signoff sim on each bench at each corner, with the 13.4 um unit
+(Ct near 70 pF).
 
 | figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
 |---|---|---|---|---|---|
-| comp_step.t_resolve_us | 0.75 | 0.8 | 0.95 | 0.45 | 2.0 max |
-| comp_step.idd_ua, at balance | 110.8 | 100.8 | 102.6 | 121.9 | |
-| comp_step.alpha | 0.868 | 0.885 | 0.882 | 0.851 | |
-| az_loop.pm_deg | 91.8 | 92.5 | 95.8 | 90.7 | 60 min |
-| gs_loop.pm_deg | 90.2 | 81.6 | 88.5 | 89.9 | 60 min |
-| comp_noise.vn_in_uv | 14.8 | 10.6 | 15.8 | 12.3 | 16 max at ss_1v08_85 |
+| comp_step.t_resolve_us | 1.15 | 1.15 | 1.45 | 0.75 | 2.0 max |
+| comp_step.idd_ua, at balance | 132.3 | 118.7 | 122.6 | 145.3 | |
+| comp_step.alpha | 0.963 | 0.968 | 0.969 | 0.958 | |
+| az_loop.pm_deg | 87.6 | 116.0 | 85.5 | 90.0 | 60 min |
+| gs_loop.pm_deg | 88.8 | 79.4 | 86.3 | 89.1 | 60 min |
+| comp_noise.vn_in_uv | | | 13.6 | | 16 max |
+| comp_hold.drift_uv | 141.3 | 50.5 | 64.4 | 301.0 | 50 max (project) |
 
-comp_hold on the ff corner at 85 C prints drift_uv = 351 uV at 1.08 V and 304 uV at 1.32 V against
-the project's 50 uV, and 185 uV at tt_1v20_27 (27 C, 1.2 V). The noise parts and that miss are in the notes Comparator noise and Comparator
-threshold hold. Alpha is below the plan's 0.9 because the pair was widened for noise.
+comp_noise at ss_1v08_85 prints vn_compare_uv 6.3, vn_az_uv 11.9 and vn_stored_uv 1.9. comp_hold also
+misses at ff -40 C, 1.08 V (283.5 uV) and at ff 85 C (259.5 uV at 1.08 V, 296.8 uV at 1.32 V). Both
+are in the notes Comparator noise and Comparator threshold hold.
+
+With only the unit enlarged, comp_step printed 99 for one polarity at ss_1v08_85 and 1.75 us at
+ss_1v08_m40. On 18.6 pF the pair's gate-drain capacitance fed the output back onto TOP, which sped up
+the output's recovery from its clamp. On 70 pF it no longer does, so the output settles with the
+preamplifier's own time constant (about 0.38 us at a 40 uA tail), and the 60 uA tail shortens it.
 
 comp_step moves the strobe every 50 ns after the step and takes the earliest strobe after which every
 decision is right. The step comes 2 us into a state with TOP 0.3 V away, and each polarity has its own
 acquisition. The preamplifier's gate current moves TOP during those 2 us, and its output pulls TOP
 back through the pair's gate-drain capacitance, so the deck runs three times and corrects the
 bottom-plate offsets by a secant search until the overdrive that reaches TOP is 37 uV. It prints that
-overdrive (overdrive_a_uv, overdrive_b_uv), which came out between 36.8 and 37.1 uV.
+overdrive (overdrive_a_uv, overdrive_b_uv), which came out between 36.9 and 37.2 uV.
 
-## First cut on the larger unit
+## Residual offset
 
-The first cut on the 13.4 um unit (Ct near 70 pF) keeps the circuit above with four changes: autozero
-switch halves of 8u instead of 2u, an acquisition capacitor of 137 pF (about 2 Ct) instead of 164 pF,
-four tgate switches in parallel onto it instead of one, and a 60 uA tail instead of 40 uA. The threshold
-hold is not addressed yet. Figures are schematic, from signoff sim on each bench.
+comp_offset samples VCM on every bottom plate, releases GSR, AZ and ACQ on clocks 13, 14 and 15 and
+reads the gain stage's output against GREF two clocks later. A 5 mV step on CX1 then gives the gain
+from TOP to that output, and the offset is the move of TOP that would bring the output back to GREF.
+It prints offset_signed_uv and its size offset_uv, and 999 when the output is more than 0.3 V from
+GREF, where the stage clips. STROBE stays low, so the latch's own offset is left out; referred through
+a gain near 3000 it is below a microvolt.
 
-| figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
-|---|---|---|---|---|---|
-| comp_step.t_resolve_us | 1.15 | 1.15 | 1.45 | 0.75 | 2.0 max |
-| az_loop.pm_deg | 87.6 | 116.0 | 85.5 | 90.0 | 60 min |
-| gs_loop.pm_deg | 88.8 | 79.4 | 86.3 | 89.1 | 60 min |
-| comp_noise.vn_in_uv | | | 13.6 | | 16 max |
+With 40 fixed-seed mismatch samples (signoff sim --samples 40, schematic) it prints:
 
-comp_hold on the ff corner at 85 C prints 259 uV at 1.08 V and 297 uV at 1.32 V, against the project's
-50 uV.
+| corner | offset_uv, smallest | largest | sigma | nominal (no mismatch) |
+|---|---|---|---|---|
+| ss_1v08_85 | 14.8 | 29.2 | 3.7 | 21.9 |
+| ss_1v08_m40 | 3.4 | 15.1 | 2.8 | 9.6 |
 
-With only the unit enlarged, comp_step printed 99 for one polarity at ss_1v08_85 and 1.75 us at
-ss_1v08_m40. On 70 pF the pair's gate-drain capacitance no longer feeds the output back onto TOP, which
-had sped up the output's recovery from its clamp, so the output now settles with the preamplifier's
-own time constant (about 0.38 us). The 60 uA tail shortens it. An 80 uA tail gave 1.15 us at ss_1v08_85
-but 15.9 uV of noise.
-
-One tgate onto the acquisition capacitor falls away near 100 kHz, below the autozero loop's crossover,
-so the loop's noise held on TOP rose to 12.7 uV (vn_in_uv 14.5). Four in parallel gave 12.2 uV.
-
+Every sample has the same sign (offset_signed_uv from -29.2 to -3.4 uV), so most of it is the
+systematic charge left on TOP and G at the releases rather than mismatch. These runs used a private
+copy of the configuration with the bench and a row of 150 uV added, since the bench is not yet listed.
 ## Planted fault
 
 The planted fault gs_reset_on_cascode ties the gain-stage reset switch to the cascode node instead of
