@@ -93,6 +93,7 @@ the pair, and its noise did not come back under the row:
 | 17, followers at 120 uA | 9.5 | 14.9 | 17.8 |
 | 17, second-stage pair 1920u/0.45u | 8.2 | 15.1 | 17.3 |
 | 17, 40 uA tail, 5.4 pF on the output | 6.2 | 15.3 | 16.6 |
+| 17, the same with 80 uA, 960u followers and 9.6, 38 and 15 pF on the reference lines | 5.9 | 14.7 | 15.86 |
 | 17, 7.4 pF on the output, 15, 60 and 22 pF on the reference lines, 960u followers | 5.7 | 14.8 | 15.96 |
 | 18, NMOS followers | 15.0 | 16.0 | 22.5 |
 | 19, pair with CB only | 7.4 | 13.3 | 15.3 |
