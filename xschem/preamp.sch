@@ -147,11 +147,11 @@ T {acquisition capacitor} 0 1210 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CA model=cap_cmim w=30e-6 l=30e-6 m=100 spiceprefix=X}
 C {lab_pin.sym} 0 1250 0 0 {name=l89 lab=CA}
 C {lab_pin.sym} 0 1310 0 0 {name=l90 lab=VSS}
-T {137 pF, about 2 Ct, on OUT through the ACQ switch until clock 15} 30 1320 0 0 0.2 0.2 {}
+T {137 pF, about 2 Ct, on OUT through the ACQ switches until clock 15} 30 1320 0 0 0.2 0.2 {}
 T {gate current balance} 0 1370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MK l=3.2u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1440 0 0 {name=l91 lab=TOP}
 C {lab_pin.sym} 20 1410 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 20 1470 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 20 1440 0 1 {name=l94 lab=VSS}
-T {draws from TOP about what the pair's gates push into it at ff 85 C} 60 1480 0 0 0.2 0.2 {}
+T {sized in the first circuit to draw from TOP what the pair's gates pushed into it at ff 85 C} 60 1480 0 0 0.2 0.2 {}
