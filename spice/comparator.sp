@@ -27,7 +27,7 @@ xgs PO GO GFB GREF GSR IBC VDD VSS gain_stage
 xlat GO GREF STROBE DEC IBC VDD VSS latch
 
 * WIRE LOADS
-* CA runs across the 82 pF bank, and IBC reaches every mirror in the block.
+* CA runs across the 137 pF bank, and IBC reaches every mirror in the block.
 xwpo PO VSS cparasitic C=30f
 xwca CA VSS cparasitic C=60f
 xwgo GO VSS cparasitic C=10f
