@@ -181,7 +181,7 @@ cancel at every corner.
 | 14 | first cut on the larger unit, above | 259/297 uV at ff 85 C, 283/301 uV at ff -40 C | comp_noise 13.6 uV, comp_step at most 1.45 us |
 | 15 | PMOS followers (320u/1.2u, drain at ground) on TOP and CB, an NMOS pair on their outputs, NMOS level shift from the output to the autozero switch | not run | az_loop dc gain 28 dB: the NMOS pair's output conductance in weak inversion is 0.5 to 1.2 of its current per volt at any length from 0.5 to 8 um |
 | 16 | PMOS followers (640u/1.2u, 30 uA, drain at ground, bulk at source) on TOP and CB; the first cut's pair, mirror and output on the follower outputs; an NMOS level shift from the output to the autozero switch, switched on with AZ; CB precharged from a replica follower at VCM - Vsg; NMOS-only T switches, TOP near 0.15 to 0.33 V | 13.1/36.2 uV at ff 85 C, 1.08 V; 8.0/6.3 uV at ff -40 C, 1.32 V | comp_noise 19.8 uV |
-| 17 | 16 retuned for noise: followers 60 to 120 uA, pair 1920u/0.45u, 40 uA tail, filtered bias and CB reference lines, larger output capacitor | not rerun | comp_noise 17.3 uV at the first cut's output capacitor, 15.86 to 15.96 uV with 5.4 to 7.4 pF on the output and 60 to 100 pF of added filter MIM, where comp_step prints 99 for both polarities at ss_1v08_85 (not analysed further) and the comparator draws 281 uA |
+| 17 | 16 retuned for noise: followers 60 to 120 uA, pair 1920u/0.45u, 40 uA tail, filtered bias and CB reference lines, larger output capacitor | not rerun | comp_noise 17.3 uV at the first cut's output capacitor, 15.86 to 15.96 uV with 5.4 to 7.4 pF on the output and 60 to 100 pF of added filter MIM, where comp_step prints 99 for both polarities at ss_1v08_85 and the comparator draws 281 uA. It prints 99 with 2.9 pF too: the output clamp had been lowered to near 0 V to keep it off the new, lower autozero level, so the output fell 0.46 V during the 2 us before the step and did not recover within 2 us at a gain near 120 |
 | 18 | NMOS followers (640u/1.2u, 30 uA) with drains held 0.3 to 0.45 V above their sources by PMOS followers, pair bulk at the supply, no level shift | not run | comp_noise 22.5 uV |
 | 19 | first cut with only CB and its switch added, MK removed | 526/29 uV at ff 85 C, 1.08 V | comp_noise 15.3 uV |
 
@@ -208,7 +208,7 @@ their current sources and the level shift add about 9 uV in root-sum to the part
 both rows needs that noise bought back. The directions left are a slower autozero loop with CB
 released earlier than one clock before the autozero (a new control from the sequencer), an output
 stage for the autozero loop with its own capacitor so that the switch's kT/C divides as in the first
-cut, and output clamps near the balance so that a larger output capacitor still resolves in 2 us.
+cut, and output clamps on both sides near the balance (about 0.5 V at every corner in attempt 16), so that the output recovers in time and a larger output capacitor still resolves in 2 us.
 A shorter hold was not run: on the first cut the drift follows the hold time roughly in proportion
 (the architecture's Frame timing section has the scaled figures), so 10-clock slots would still leave
 about 190 uV at ff.
