@@ -210,6 +210,6 @@ released earlier than one clock before the autozero (a new control from the sequ
 stage for the autozero loop with its own capacitor so that the switch's kT/C divides as in the first
 cut, and output clamps on both sides near the balance (about 0.5 V at every corner in attempt 16), so that the output recovers in time and a larger output capacitor still resolves in 2 us.
 A shorter hold was not run: on the first cut the drift follows the hold time roughly in proportion
-(the architecture's Frame timing section has the scaled figures), so 10-clock slots would still leave
+(the Measeg architecture, section Frame timing, has the scaled figures), so 10-clock slots would still leave
 about 190 uV at ff.
 
