@@ -6,6 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VIN ?= 0.2113
 CORNER ?= tt_1v20_27
 SEEDS ?= 40
+JOBS ?= 2
+export JOBS
 LAYOUTS := build/layout/seg_caps.gds build/layout/step_caps.gds
 
 .PHONY: all netlists rtl layout convert sweep crossings levels mc array snr test unit tcltest signoff clean

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] runlog.tcl]
+
 namespace eval crossings {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable work build/crossings
@@ -43,7 +45,7 @@ proc crossings::main {} {
     set config [configure]
     set out [file join $work run]
     set command [list signoff sim $config {*}$benches --corner [join [dict keys $corners] ,] \
-                     --samples 0 -j 2 --out $out]
+                     --samples 0 -j [runlog::jobs] --out $out]
     puts "make crossings: [join $command]"
     flush stdout
     set record [file join $work signoff.log]

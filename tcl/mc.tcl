@@ -159,7 +159,7 @@ proc mc::main {arguments} {
     set config [configure $seeds]
     set out [file join $work run]
     set command [list signoff sim $config buf_error comp_offset comp_step \
-                     --corner [join $corners ,] --samples $seeds -j 2 --out $out]
+                     --corner [join $corners ,] --samples $seeds -j [runlog::jobs] --out $out]
     puts "make mc: $command"
     flush stdout
     set record [file join $work signoff.log]

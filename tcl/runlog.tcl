@@ -1,5 +1,17 @@
 namespace eval runlog {}
 
+# Cores for signoff sim, from JOBS, two by default
+proc runlog::jobs {} {
+    set jobs 2
+    if {[info exists ::env(JOBS)] && $::env(JOBS) ne ""} {
+        set jobs $::env(JOBS)
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "JOBS is '$jobs', not a positive whole number"
+    }
+    return $jobs
+}
+
 proc runlog::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }

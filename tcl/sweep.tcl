@@ -86,7 +86,7 @@ proc sweep::main {} {
     set config [convert::configure]
     set out [file join $work sweep]
     set command [list signoff sim $config convert1 --corner [join $corners ,] \
-                     --at xin=[join [inputs $vr] ,] --out $out -j 2]
+                     --at xin=[join [inputs $vr] ,] --out $out -j [runlog::jobs]]
     puts "make sweep: [join $command]"
     flush stdout
     set status [catch {exec {*}$command > [file join $work sweep.log] 2>@1} message]
