@@ -118,9 +118,9 @@ while pass < 4
   let pass = pass+1
 end
 
-* supply current at balance, in the first acquisition
+* comparator supply current at balance, in the first acquisition
 meas tran idd avg i(vdd) from=0.2u to=0.9u
-let idd_ua = -idd*1e6
+let idd_comp_ua = -idd*1e6
 
 * earliest strobe after which every decision is right, polarity A wants DEC high
 let ta = 99
@@ -164,7 +164,7 @@ echo "t_resolve_us = $&t_resolve_us"
 echo "alpha = $&alpha"
 echo "overdrive_a_uv = $&overdrive_a_uv"
 echo "overdrive_b_uv = $&overdrive_b_uv"
-echo "idd_ua = $&idd_ua"
+echo "idd_comp_ua = $&idd_comp_ua"
 .endc
 
 .end

@@ -197,19 +197,83 @@ because the preamplifier's gain at ff 85 C, 1.08 V is lowest there.
 Attempt 19 confirms that the twin alone does not help a pair: with the constant parts cancelled,
 the part that follows the residue's sign is left whole.
 
+### Follower input within the current budget
+
+Attempts 20 to 24 start from attempt 16 and aim at comp_noise, comp_step and about 200 uA for the
+comparator together. They ran through signoff sim on private copies of the tree, with the
+preamplifier as a netlist (schematic, segment array from its extraction). In 21 to 24 the
+acquisition copy of comp_noise ties CB's reset source to its reference through 1 GH, so that CB is
+held as it is at the autozero release. That leaves the reference replica and CB's switch out of the
+part held between TOP and CB (about 4.9 uV in root-sum in attempt 16). The loop carries TOP after CB
+for the clock between the two releases, and with az_loop's unity at 0.39 MHz (attempt 24,
+ss_1v08_m40) it leaves about e^-1.6, or 20 %, of CB's sampled noise untracked, near 2 uV in
+root-sum, which these figures do not include.
+
+| attempt | change | comp_hold | other rows |
+|---|---|---|---|
+| 20 | 16 with a second pair (160u/1u a side, 40 uA tail, 40u/2u NMOS mirror) on the follower outputs driving the autozero switch, the acquisition capacitor on that node, no level shift | not run | comp_noise 25.2 uV with vn_stored 15.1 uV |
+| 21 | 16 with the first cut's two-diode output clamp | not run | comp_noise 19.1 uV; comp_step at ss_1v08_85 1.95 us and 99 (polarity A and B), at ss_1v08_m40 1.05 us and 99; idd 226 uA at ss_1v08_85 |
+| 22 | 21 with the NB and PB lines decoupled by 30 and 22 pF | not run | comp_noise 18.4 uV |
+| 23 | 22 with Ca 274 pF | not run | comp_noise 17.0 uV |
+| 24 | 23 with 5.8 pF on the preamplifier output | see below | comp_noise 16.19 uV; az_loop 102 deg at 0.39 MHz (ss_1v08_m40), gs_loop not run; comp_step 99 for both polarities at ss_1v08_85 and tt_1v20_27; 247 uA at tt_1v20_27 |
+
+Attempt 24 in full: the preamplifier of attempt 16 with the first cut's output clamp (a 1u/0.5u
+over 2u/2u NMOS diode stack at 1 uA and an 8 x 1u/0.5u NMOS follower), NB decoupled by 30 pF, PB by
+22 pF, Ca 274 pF (200 of the 30 um cap_cmim squares) and a 62 um square on the output. comp_hold
+(signoff sim at each point, schematic) meets 50 uV everywhere:
+
+| point | drift_neg_uv | drift_pos_uv | drift_uv | gain_top_to_g |
+|---|---|---|---|---|
+| tt_1v20_27 | 10.7 | 5.3 | 10.7 | -47.4 |
+| ss_1v08_m40 | 6.9 | 5.3 | 6.9 | -40.3 |
+| ss_1v08_85 | 20.5 | 16.3 | 20.5 | -38.6 |
+| ff_1v32_m40 | 24.2 | 11.0 | 24.2 | -56.6 |
+| ff, -40 C, 1.08 V | 20.9 | 6.7 | 20.9 | -55.4 |
+| ff, 85 C, 1.08 V | 0.5 | 33.5 | 33.5 | -22.0 |
+| ff, 85 C, 1.32 V | 1.1 | 34.6 | 34.6 | -24.2 |
+
+The two ff points at 85 C are above the 30 uV aim. Their gain from TOP to G is the lowest, so G's
+own share is largest there, as in attempt 16.
+
+In attempt 20 the compare pair's output is in no loop during acquisition, so the gain stage stores
+its whole noise at the reset release. The stage behind the switch has to carry the compare output
+as well, which a separate pair cannot do.
+
+The noise parts of attempts 21 to 24 are in the note Comparator noise. In short, the level shift and
+the switch together stay near kT/Ct (8.6 uV in attempt 24), because the level shift drives the
+switch from a low impedance, and the followers and the pair add about 6 uV each.
+
+Polarity B of comp_step fails for a reason that the follower input brings. An ngspice run of the
+comp_step deck that signoff wrote for attempt 21 (ss_1v08_85, first pass only, PO, G and GO saved)
+shows the output at 0.85 V, the tail's level, while TOP sits 0.3 V low. After the step it returns
+to its balance of 0.58 V with a time constant of about 0.45 us (0.71, 0.66, 0.62, 0.60 and 0.585 V
+at 0.2, 0.5, 0.9, 1.4 and 1.9 us), and GO crosses GREF only after about 2.2 us, with the first
+pass's 65 uV on TOP. At 37 uV the output moves by about 3 mV, so it needs about 4.5 time constants. In the first cut the pair's gate-drain capacitance onto TOP
+shortened that recovery. Behind the followers it no longer does, and the output clamp at 0.28 V
+covers polarity A only. The output's balance (0.58 V) is TOP's level plus the level shift's Vgs,
+90 mV below the mirror's diode level (the pair takes 1.2 mV of input for it), so clamps close to it
+on both sides would have to follow the level shift.
+
 ### What stands
 
-The committed comparator is the first cut (attempt 14), because it is the only one that keeps the
-noise row. The row stays open at 301 uV (ff_1v32_m40), with 50.5 uV its best corner.
+The committed comparator is still the first cut (attempt 14), because it is the only design that
+keeps comp_noise, comp_step and the current together. The row stays open at 301 uV (ff_1v32_m40),
+with 50.5 uV its best corner.
 
-An input whose gate current does not follow TOP (attempt 16) meets the hold with margin at both ff
-temperatures, and its balance holds by construction. It costs a second stage of noise: the followers,
-their current sources and the level shift add about 9 uV in root-sum to the part held on TOP. Closing
-both rows needs that noise bought back. The directions left are a slower autozero loop with CB
-released earlier than one clock before the autozero (a new control from the sequencer), an output
-stage for the autozero loop with its own capacitor so that the switch's kT/C divides as in the first
-cut, and output clamps on both sides near the balance (about 0.5 V at every corner in attempt 16), so that the output recovers in time and a larger output capacitor still resolves in 2 us.
-A shorter hold was not run: on the first cut the drift follows the hold time roughly in proportion
-(the Measeg architecture, section Frame timing, has the scaled figures), so 10-clock slots would still leave
-about 190 uV at ff.
+The follower input meets the hold at all seven points (attempt 24, at most 34.6 uV), and its balance
+holds by construction. At the present Ct it does not keep the other rows within about 200 uA. Its
+best noise figure, 16.19 uV in attempt 24, needs 247 uA at tt and an output capacitor that comp_step
+does not accept, and with the first cut's output capacitor it reads 18.4 uV. The note Comparator
+noise (section Larger Ct) has the follower design closing comp_noise near twice the present Ct. The
+directions left at the present Ct are:
 
+- an autozero stage that drives the switch from a high impedance, so that the switch's kT/C divides
+  by Ca, while the compare pair's output stays in the loop (attempt 20 shows that a separate pair
+  does not do)
+- output clamps that follow the output's balance on both sides, or a lower output impedance in the
+  compare phase, so that polarity B of comp_step recovers within 2 us
+- CB released earlier than one clock before the autozero, which needs a new control from the
+  sequencer, so that a slower autozero loop still tracks it
+- a shorter hold, which was not run. On the first cut the drift follows the hold time roughly in
+  proportion (the Measeg architecture, section Frame timing, has the scaled figures), so 10-clock
+  slots would still leave about 190 uV at ff.

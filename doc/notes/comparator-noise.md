@@ -105,3 +105,66 @@ switch), the second-stage pair (about 7 uV), the two followers (about 6 uV) and 
 the reference lines (about 4 uV). PSP's induced gate noise (the igig source) is a visible part of
 every large device here, about 2 uV each, since the band runs to 10 MHz.
 
+### Follower designs within the current budget
+
+Attempts 20 to 24 of the note Comparator threshold hold, comp_noise at ss_1v08_85 (schematic,
+segment array from its extraction). From 21 on, the acquisition copy holds CB through 1 GH, as at
+the autozero release.
+
+| hold attempt | vn_compare_uv | vn_az_uv | vn_stored_uv | vn_in_uv |
+|---|---|---|---|---|
+| 16 as found, CB reset in the acquisition copy | 10.03 | 16.38 | 1.55 | 19.27 |
+| 16, Ca 274 pF | 10.03 | 15.53 | 1.54 | 18.55 |
+| 16, tail 30 uA | 9.25 | 17.09 | 1.63 | 19.50 |
+| 20, second pair drives the switch | 13.28 | 15.16 | 15.07 | 25.17 |
+| 21, output clamp restored, CB held | 10.34 | 15.98 | 1.69 | 19.11 |
+| 21 with followers at 40 uA and a 40 uA tail | 9.53 | 16.10 | 1.73 | 18.79 |
+| 21 without the NB filter device, NB, PF and PB decoupled by 15, 15 and 11 pF | 10.33 | 17.41 | 1.65 | 20.31 |
+| 22, NB and PB decoupled by 30 and 22 pF | 10.33 | 15.08 | 1.62 | 18.35 |
+| 23, Ca 274 pF | 10.33 | 13.45 | 1.61 | 17.04 |
+| 24, 5.8 pF on the output | 8.85 | 13.46 | 1.61 | 16.19 |
+
+The held part of attempt 24, device by device from the bench's own dump:
+
+| devices | uV |
+|---|---|
+| level shift follower and its sink | 7.3 |
+| the two halves of the autozero switch | 4.6 |
+| pair (1280 um) | 6.4 |
+| followers (640u/1.2u) | 6.1 |
+| follower current sources | 4.0 |
+| mirror | 2.0 |
+| bias lines | 1.3 |
+
+The level shift and the switch together stay near kT/Ct, 8.4 uV at 85 C, whatever Ca is, because
+the level shift drives the switch from a low impedance. In attempt 21 the bias lines still gave
+5.5 uV. Their noise most likely reaches TOP through the level shift's 20 uA sink on NB, outside the
+loop, since removing the NB filter device raised the PB and NB devices' share. Attempt 24 gains its
+last 0.85 uV from the output capacitor, which also costs comp_step both polarities.
+
+Attempt 20 put Ca on the node that drives the switch, through a second, smaller pair on the
+follower outputs. The held part fell less than expected (15.2 uV), and the compare pair's output,
+outside any loop while the gain stage is reset, left 15 uV in the stored part.
+
+### Larger Ct
+
+To see what Ct the follower design needs, a private copy of the tree simulated the segment array's
+schematic with a larger unit (CXH scaled with it) and scaled CB and Ca with Ct. Ct is the 70 pF
+of the 13.4 um unit scaled by area.
+
+| design | unit | Ct | Ca | vn_compare_uv | vn_az_uv | vn_in_uv |
+|---|---|---|---|---|---|---|
+| 21 | 13.4 um | 70 pF | 137 pF | 10.34 | 15.98 | 19.11 |
+| 21 | 16.4 um | 105 pF | 206 pF | 10.28 | 14.54 | 17.89 |
+| 21 | 17.7 um | 122 pF | 238 pF | 10.26 | 14.15 | 17.56 |
+| 21 | 19.0 um | 141 pF | 275 pF | 10.25 | 13.85 | 17.31 |
+| 22 | 19.0 um | 141 pF | 275 pF | 10.24 | 12.11 | 15.94 |
+| 22 with a 40 uA tail and a 10 uA level shift | 19.0 um | 141 pF | 275 pF | 11.08 | 11.85 | 16.39 |
+| 24 | 19.0 um | 141 pF | 548 pF | 8.77 | 11.26 | 14.36 |
+
+The held part falls more slowly than 1/sqrt(Ct), since the bias lines' part does not scale, and the
+compare phase does not change with Ct. With the first cut's output capacitor the row closes near
+twice the present Ct (141 pF, design 22, 15.94 uV), at the current of attempt 24 (247 uA at
+tt_1v20_27, comp_step). With 30 uA less it does not close there (16.39 uV). None of these reaches
+the 13 uV target. The arrays were left as they are.
+

@@ -52,12 +52,15 @@ All figures are schematic, from signoff sim on each bench at each corner, with t
 | figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
 |---|---|---|---|---|---|
 | comp_step.t_resolve_us | 1.15 | 1.15 | 1.45 | 0.75 | 2.0 max |
-| comp_step.idd_ua, at balance | 132.3 | 118.7 | 122.6 | 145.3 | |
+| comp_step.idd_comp_ua, at balance | 132.3 | 118.7 | 122.6 | 145.3 | |
 | comp_step.alpha | 0.963 | 0.968 | 0.969 | 0.958 | |
 | az_loop.pm_deg | 87.6 | 116.0 | 85.5 | 90.0 | 60 min |
 | gs_loop.pm_deg | 88.8 | 79.4 | 86.3 | 89.1 | 60 min |
 | comp_noise.vn_in_uv | | | 13.6 | | 16 max |
 | comp_hold.drift_uv | 141.3 | 50.5 | 64.4 | 301.0 | 50 max (project) |
+
+comp_step prints the comparator's own supply current as idd_comp_ua. A rerun at tt_1v20_27
+(signoff sim, with the segment array's extraction) printed 132.3 uA and t_resolve_us 1.2.
 
 comp_noise at ss_1v08_85 prints vn_compare_uv 6.3, vn_az_uv 11.9 and vn_stored_uv 1.9. comp_hold also
 misses at ff -40 C, 1.08 V (283.5 uV) and at ff 85 C (259.5 uV at 1.08 V, 296.8 uV at 1.32 V). Both
