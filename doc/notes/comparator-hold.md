@@ -199,7 +199,7 @@ the part that follows the residue's sign is left whole.
 
 ### Follower input within the current budget
 
-Attempts 20 to 24 start from attempt 16 and aim at comp_noise, comp_step and about 200 uA for the
+Attempts 20 to 25 start from attempt 16 and aim at comp_noise, comp_step and about 200 uA for the
 comparator together. They ran through signoff sim on private copies of the tree, with the
 preamplifier as a netlist (schematic, segment array from its extraction). In 21 to 24 the
 acquisition copy of comp_noise ties CB's reset source to its reference through 1 GH, so that CB is
@@ -216,6 +216,7 @@ root-sum, which these figures do not include.
 | 22 | 21 with the NB and PB lines decoupled by 30 and 22 pF | not run | comp_noise 18.4 uV |
 | 23 | 22 with Ca 274 pF | not run | comp_noise 17.0 uV |
 | 24 | 23 with 5.8 pF on the preamplifier output | see below | comp_noise 16.19 uV; az_loop 102 deg at 0.39 MHz (ss_1v08_m40), gs_loop not run; comp_step 99 for both polarities at ss_1v08_85 and tt_1v20_27; 247 uA at tt_1v20_27 |
+| 25 | 22 with a high-side output clamp, an 8 x 1u/0.5u PMOS from the output to ground whose gate is the mirror's diode level less an NMOS follower's Vgs | not run | comp_step 1.85 us and 99 (polarity A and B) at ss_1v08_85, 1.05 and 1.9 us at ss_1v08_m40; comp_noise 19.0 uV, since the clamp already conducts at the balance at ss_1v08_85 (preamplifier gain 35.8 against 38.2 dB) |
 
 Attempt 24 in full: the preamplifier of attempt 16 with the first cut's output clamp (a 1u/0.5u
 over 2u/2u NMOS diode stack at 1 uA and an 8 x 1u/0.5u NMOS follower), NB decoupled by 30 pF, PB by
@@ -271,7 +272,9 @@ directions left at the present Ct are:
   by Ca, while the compare pair's output stays in the loop (attempt 20 shows that a separate pair
   does not do)
 - output clamps that follow the output's balance on both sides, or a lower output impedance in the
-  compare phase, so that polarity B of comp_step recovers within 2 us
+  compare phase, so that polarity B of comp_step recovers within 2 us (attempt 25's clamp, set from
+  the mirror's diode level, already loads the output at the balance at ss_1v08_85 and still leaves
+  polarity B unresolved there)
 - CB released earlier than one clock before the autozero, which needs a new control from the
   sequencer, so that a slower autozero loop still tracks it
 - a shorter hold, which was not run. On the first cut the drift follows the hold time roughly in

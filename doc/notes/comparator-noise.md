@@ -107,7 +107,7 @@ every large device here, about 2 uV each, since the band runs to 10 MHz.
 
 ### Follower designs within the current budget
 
-Attempts 20 to 24 of the note Comparator threshold hold, comp_noise at ss_1v08_85 (schematic,
+Attempts 20 to 25 of the note Comparator threshold hold, comp_noise at ss_1v08_85 (schematic,
 segment array from its extraction). From 21 on, the acquisition copy holds CB through 1 GH, as at
 the autozero release.
 
@@ -123,6 +123,7 @@ the autozero release.
 | 22, NB and PB decoupled by 30 and 22 pF | 10.33 | 15.08 | 1.62 | 18.35 |
 | 23, Ca 274 pF | 10.33 | 13.45 | 1.61 | 17.04 |
 | 24, 5.8 pF on the output | 8.85 | 13.46 | 1.61 | 16.19 |
+| 25, 22 with a high-side output clamp | 11.44 | 15.02 | 2.13 | 19.00 |
 
 The held part of attempt 24, device by device from the bench's own dump:
 
