@@ -32,3 +32,40 @@ long. The note Comparator threshold hold records thirteen attempts at the compar
 the noise row while cutting the drift, so the rows stay in signoff/pending until the comparator's input
 is reworked. An input whose source and drain follow TOP, a balance that tracks the pair over the corners,
 and less gate area on the gain-stage input are the directions left.
+
+## On the larger unit
+
+With the unit raised to a 13.4 um square (Ct near 70 pF from the extraction) and the comparator's first
+cut on it (note Comparator, First cut on the larger unit), convert8 on the extracted arrays gives, from
+`signoff sim` runs of one corner each with the sweep rows pinned to that corner's own clock, supply and
+temperature:
+
+| point | upper_code_errors | lower_step_error | idd_ua |
+|---|---|---|---|
+| tt_1v20_27 | 0 | 1 | 270 |
+| ss_1v08_m40 | 0 | 1 | 248 |
+| ss_1v08_85 | 0 | 1 | 252 |
+| ff_1v32_m40 | 1 | 4 | 294 |
+| ff, 85 C, 1.08 V | 0 | 2 | 269 |
+| ff, 85 C, 1.32 V | 0 | 2 | 285 |
+
+Every point now meets both rows except ff_1v32_m40, the cold fast corner at the high supply. There
+(0,9,+) comes out 4 steps low on the index, (1,4,-) and (2,13,+) 3 and 1 steps low, and (3,2,-) one
+step low, which is the wrong upper code. Every frame moves the same way, by about 300 uV at the input,
+and comp_hold reads 283 to 301 uV on that corner at -40 C. The balancing NMOS leaves the pair's
+tunnelling current uncancelled in the cold, as on the first circuit.
+
+Attempts on the comparator for this row, each recorded in the note Comparator threshold hold:
+
+| attempt | change | comp_hold at ff -40 C, 1.32 V | why it was not kept |
+|---|---|---|---|
+| 14 | larger unit, first cut | 301 uV | kept, misses the row above |
+| 16 | PMOS followers on TOP and on a twin capacitor on the VCM side | 6 to 8 uV | comp_noise 19.8 uV against 16 |
+| 19 | twin capacitor on the first cut's pair | not run at -40 C (526 uV at ff 85 C) | the part that follows the residue stays |
+| 24 | followers with the first cut's clamp, larger Ca, output capacitor | 24.2 uV | comp_noise 16.19 uV, comp_step fails at ss_1v08_85, 247 uA |
+
+The followers close the hold at every point, but at 70 pF they do not also close the noise, the
+resolve time and the supply current. A scratch run with a 19 um unit (Ct near 141 pF) brought attempt
+24's noise to 14.4 uV, so the next step is a larger Ct together with the follower input, paid for in
+area and in the buffer's drive of a larger CX128. The row stays open with its best figure (1 code,
+4 steps at ff_1v32_m40).
