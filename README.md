@@ -26,14 +26,15 @@ other, and the code is monotonic by construction.
 
 | block | file | contents |
 |---|---|---|
-| seg_array | spice/seg_array.sp | CX1 to CX128 (255 Cu of 68 fF) and CXH (Cu/32) on TOP, transmission-gate bottom-plate switches |
+| seg_array | spice/seg_array.sp | CX1 to CX128 (255 Cu of 271 fF, a 13.4 um cap_cmim square) and CXH (Cu/32) on TOP, transmission-gate bottom-plate switches, three and four in parallel on the VIN, VCM and BUFO throws of CX64 and CX128 |
 | step_array | spice/step_array.sp | CY1, CY2, CY4, CY8 and CYT (16 Cu) on SUM, switched like the segment array, and CF (16 Cu) from SUM to BUFO |
-| step_buffer | spice/step_buffer.sp | two-stage Miller op-amp in the capacitive inverting unity-gain loop through CF, with its reset switch |
-| comparator | spice/comparator.sp | PMOS-input preamp autozeroed onto TOP with a switched acquisition capacitor, AC-coupled cascode gain stage, level shift, StrongARM latch |
+| step_buffer | spice/step_buffer.sp | two-stage Miller op-amp in the capacitive inverting unity-gain loop through CF, with its reset switch, its output stage sized for CX128 of about 35 pF |
+| comparator | spice/comparator.sp | PMOS-input preamp autozeroed onto TOP (Ct near 70 pF) through 8 um switch halves, with 137 pF of switched acquisition capacitance, AC-coupled cascode gain stage with a replica trip point, level shift, StrongARM latch |
 | measeg_core | spice/measeg_core.sp | the four blocks and the bias leaf that mirrors IBIAS |
 | sequencer | rtl/measeg_seq.sv | the 193-clock frame, run in ngspice as a d_cosim instance under Icarus |
 
-The leaves are xschem schematics in xschem/. The benches are plain ngspice decks in benches/, and the
+The leaves are xschem schematics in xschem/. Both capacitor arrays are drawn (layout/arrays.tcl), and every
+bench that holds them simulates their extraction. The benches are plain ngspice decks in benches/, and the
 Tcl measurement code in tcl/ reads their logs. doc/notes/ keeps a short note on each design problem met
 so far, and doc/design_review.rst the review of the plan.
 
@@ -52,9 +53,21 @@ CORNER one of tt_1v20_27, ss_1v08_m40, ss_1v08_85 and ff_1v32_m40. It prints S, 
 top-plate residue and the ideal code. A VIN beyond 0.3 V in size or an unknown corner is refused before
 anything runs.
 
-`make test` runs the tcltest cases of the measurement code, the sequencer's self-checking bench in Icarus,
-and then `signoff run` on every configuration in signoff/. The whole-IP benches make that run take about
-half an hour on eight cores.
+`make convert` also draws both arrays (Magic, a second or so), since the conversion simulates their
+extraction. `make test` runs the tcltest cases of the measurement code, the sequencer's self-checking
+bench in Icarus, and then `signoff run` on every configuration in signoff/: measeg.toml for the rows of
+the specification, and seg_caps.toml and step_caps.toml for the drawn arrays (DRC, LVS and the ratios of
+the extraction). The whole-IP benches make that run take about 40 minutes on eight cores.
+
+Longer runs are make targets of their own. Each writes its table into doc/, failures included, and JOBS
+sets the cores it takes (two by default).
+
+| target | what it runs | record |
+|---|---|---|
+| `make array` | draws both arrays, then the kit's KLayout DRC, netgen LVS against the xschem netlists, capacitance extraction, and the two ratio benches at CORNER | build/array/ |
+| `make mc SEEDS=40` | buf_error, comp_offset and comp_step over SEEDS fixed-seed mismatch samples at ss_1v08_m40 and ss_1v08_85 | doc/mc.md |
+| `make sweep` | one conversion for each of 18 inputs across the range, both signs, at tt_1v20_27 and ss_1v08_m40 | doc/convert_sweep.md |
+| `make crossings` | the blocks' short benches at crossings of the ranges that sign-off does not run | doc/crossings.md |
 
 The project needs the machine's `signoff` command, which judges every row of the specification. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
