@@ -11,6 +11,11 @@ namespace eval mc {
         comp_offset comp_offset      150  uV
         comp_step   mc_comp_resolve  2.0  us
     }
+
+    # Figure of each row, as its bench prints it
+    variable figures {
+        buf_error err_mv  comp_offset offset_uv  mc_comp_resolve t_resolve_us
+    }
 }
 
 # CONFIGURATION
@@ -64,6 +69,34 @@ proc mc::values {path} {
             error "$path: cannot read '$line'"
         }
         dict lappend rows $row [list $corner $sample $value]
+    }
+    return $rows
+}
+
+# RUN LOGS
+# signoff leaves a row out of values.csv when any of its runs failed, so the
+# samples of such a row are read from their own logs. A log that cannot be read,
+# or in which any measure failed, leaves its sample missing, as signoff judges it.
+proc mc::from_logs {rows out seeds} {
+    variable benches
+    variable figures
+    variable corners
+    foreach {bench row limit unit} $benches {
+        if {[llength [dict get $rows $row]] > 0} {
+            continue
+        }
+        set entries {}
+        foreach corner $corners {
+            for {set sample 1} {$sample <= $seeds} {incr sample} {
+                set path [file join $out spec $bench ${corner}_sample_$sample run.log]
+                if {[catch {runlog::load $path} log] || [dict size [dict get $log failed]] > 0
+                        || [catch {runlog::figure $log [dict get $figures $row]} value]} {
+                    continue
+                }
+                lappend entries [list $corner $sample $value]
+            }
+        }
+        dict set rows $row $entries
     }
     return $rows
 }
@@ -165,7 +198,8 @@ proc mc::main {arguments} {
     set record [file join $work signoff.log]
     set status [catch {exec {*}$command > $record 2>@1} message]
 
-    lassign [report [values [file join $out spec values.csv]] $seeds [join $command]] text failures
+    set rows [from_logs [values [file join $out spec values.csv]] $out $seeds]
+    lassign [report $rows $seeds [join $command]] text failures
     set channel [open doc/mc.md w]
     puts $channel $text
     close $channel

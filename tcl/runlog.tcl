@@ -37,7 +37,8 @@ proc runlog::text {path} {
 # A log becomes a dict of every "name = value" line, with the line numbers.
 # Measures that ngspice reports as failed and lines cut or garbled after the
 # name are kept apart, so that asking for such a figure fails by name. A log
-# without ngspice's closing time report was cut short and is refused whole.
+# without ngspice's closing time report, or its closing note after a .control
+# run, was cut short and is refused whole.
 proc runlog::load {path} {
     set text [text $path]
 
@@ -48,7 +49,7 @@ proc runlog::load {path} {
     set closed 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp {^\s*Total analysis time} $line]} {
+        if {[regexp {^\s*(Total analysis time|Note: Simulation executed from \.control section)} $line]} {
             set closed $number
             continue
         }

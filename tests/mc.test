@@ -83,4 +83,35 @@ test mc-report-failures {missing samples and values over the limit count as fail
     lindex [mc::report $rows 2 "signoff sim"] 1
 } -result 12
 
+# RUN LOGS
+test mc-from-logs {a row left out of values.csv is read from its samples' logs} -body {
+    set out [makeDirectory logs]
+    file mkdir [file join $out spec comp_step ss_1v08_85_sample_2]
+    set channel [open [file join $out spec comp_step ss_1v08_85_sample_2 run.log] w]
+    puts $channel "t_resolve_us = 1.45\nNote: Simulation executed from .control section"
+    close $channel
+    set rows [dict create buf_error {{ss_1v08_m40 1 1.0}} comp_offset {} mc_comp_resolve {}]
+    dict get [mc::from_logs $rows $out 2] mc_comp_resolve
+} -result {{ss_1v08_85 2 1.45}}
+
+test mc-from-logs-failed-measure {a sample with a failed measure stays missing} -body {
+    set out [makeDirectory failedlogs]
+    file mkdir [file join $out spec comp_step ss_1v08_85_sample_1]
+    set channel [open [file join $out spec comp_step ss_1v08_85_sample_1 run.log] w]
+    puts $channel "Error: measure  thb  when(WHEN) : out of interval\nt_resolve_us = 1.45\nNote: Simulation executed from .control section"
+    close $channel
+    set rows [dict create buf_error {} comp_offset {} mc_comp_resolve {}]
+    dict get [mc::from_logs $rows $out 1] mc_comp_resolve
+} -result {}
+
+test mc-from-logs-cut {a sample whose log was cut short stays missing} -body {
+    set out [makeDirectory cutlogs]
+    file mkdir [file join $out spec comp_step ss_1v08_85_sample_1]
+    set channel [open [file join $out spec comp_step ss_1v08_85_sample_1 run.log] w]
+    puts $channel "t_resolve_us = 1.45"
+    close $channel
+    set rows [dict create buf_error {} comp_offset {} mc_comp_resolve {}]
+    dict get [mc::from_logs $rows $out 1] mc_comp_resolve
+} -result {}
+
 cleanupTests
