@@ -75,27 +75,55 @@ the list of open items, signoff/pending, which CI prints at the end.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of one bench at
-one corner, with the sequencer under d_cosim in the whole-IP benches. The whole `signoff run` of
-`.ci/run` on a clean clone gave the same worst figures for every row it judges (see the note CPU time of
-the whole-IP benches, Whole run). The limits are the specification's, except the project rows
-sampling_instant, comp_hold and the fast and hot conversion.
+The arrays are drawn and extracted, and every other block is simulated from its schematic. The figures
+come from the whole `signoff run` of `.ci/run` on a clean clone (see the note CPU time of the whole-IP
+benches, Whole run), and margin is the distance to the limit at the worst corner. Rows on the list of
+open items are marked open. The model and logic-flow rows wait for their parts.
 
-| figure | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit |
-|---|---|---|---|---|---|
-| convert8.upper_code_errors | 0 | 0 | 0 | 3 | 0 codes |
-| convert8.lower_step_error | 2 | 5 | 4 | 5 | 3 steps |
-| convert8.idd_ua | 166 | 153 | 155 | 181 | 420 uA at tt |
-| edges6.wrong_codes | 0 | | | | 0 codes at tt |
-| slew1.aperture_ns | 71 | 214 | 128 | 151 | within 648 ns |
-| comp_step.t_resolve_us | 0.75 | 0.8 | 0.95 | 0.45 | 2.0 us |
-| comp_noise.vn_in_uv | 14.8 | 10.6 | 15.8 | 12.3 | 16 uV at ss_1v08_85 |
-| az_loop.pm_deg | 91.8 | 92.5 | 95.8 | 90.7 | 60 deg |
-| gs_loop.pm_deg | 90.2 | 81.6 | 88.5 | 89.9 | 60 deg |
-| buf_loop.pm_deg | 79.2 | 73.6 | 80.4 | 78.0 | 60 deg |
-| buf_error.err_mv, worst of 40 samples | | 3.66 | 3.81 | | 6 mV |
+| figure (row) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit | worst margin |
+|---|---|---|---|---|---|---|
+| convert8.upper_code_errors (codes_upper) | 0 | 0 | 0 | 1 (open) | 0 codes | misses by 1 at ff_1v32_m40 |
+| convert8.lower_step_error (codes_lower) | 1 | 1 | 1 | 4 (open) | 3 steps | 2 steps, misses by 1 at ff_1v32_m40 |
+| convert8.idd_ua (supply_current) | 270 |  |  |  | 420 uA at tt | 150 uA |
+| edges6.wrong_codes (codes_major_edges) | 0 |  |  |  | 0 codes at tt | met |
+| comp_step.t_resolve_us (comp_resolve) | 1.2 | 1.15 | 1.45 | 0.8 | 2.0 us | 0.55 us |
+| comp_noise.vn_in_uv (comp_noise) |  |  | 12.6 |  | 16 uV at ss_1v08_85 | 3.4 uV |
+| buf_error.err_mv, worst of 40 samples (buf_error) |  | 2.07 | 2.31 |  | 6 mV | 3.7 mV |
+| buf_loop.pm_deg (buf_stability) | 80.2 | 77.7 | 80.5 | 78.6 | 60 deg | 17.7 deg |
+| az_loop.pm_deg (az_stability) | 86.7 | 94.4 | 81.3 | 89.6 | 60 deg | 21.3 deg |
+| gs_loop.pm_deg (gs_stability) | 88.8 | 79.5 | 86.3 | 89.1 | 60 deg | 19.5 deg |
+| logic_reset.unknown_outputs (logic_reset) | 0 |  |  |  | 0 bits | met |
+| slew1.aperture_ns (sampling_instant, project) | 152 | 261 | 192 | 163 | within 648 ns | 387 ns |
+| comp_offset.offset_uv, worst of 40 samples (project) |  | 15.9 | 30.2 |  | 150 uV | 120 uV |
+| buf_error.settle_us (buf_settle, project) | 0.76 | 1.30 | 1.11 | 0.47 | 2 us | 0.70 us |
+| comp_hold.drift_uv (comp_hold_corners, project) | 141 (open) | 50.4 (open) | 64.2 (open) | 300 (open) | 50 uV | misses by 250 uV |
 
-At ff, 85 C, convert8 gives 2 and 1 wrong upper codes and lower step errors of 5 and 8 at 1.08 V and
-1.32 V, and comp_hold.drift_uv is 351 and 304 uV against the project's 50 uV. The misses come from the
-stored threshold drifting while TOP holds (doc/notes, Codes at the outer corners). The 16 kHz stretch
-runs of convert8 meet both code rows at the slow corners. Every miss stands in signoff/pending.
+On the fast corner moved to 85 C (project rows), convert8 gives 0 wrong upper codes and a lower step
+error of 2 at both 1.08 V and 1.32 V (met, 1 step of margin), and comp_hold reads 261 and 298 uV; at
+-40 C and 1.08 V comp_hold reads 282 uV (all open). The 16 kHz stretch meets both code rows at the two
+slow corners (0 codes, 1 step). The stretch noise row reads 12.6 uV against 10 uV and gates nothing.
+
+Each drawn array has its own configuration. Both pass DRC, LVS and their ratio row at the four corners
+on the extraction: the worst level error that the segment array's ratios cause is 15.5% of a half
+step at ff_1v32_m40 (limit 25%, project row), and the step array's 0.82%.
+
+The figures in the table come from the `.ci/run` of commit b5ca685 on a clean clone, which ended in
+SIGNOFF OPEN for measeg (14 of 26 spec items passed, every failure on the list of open items) and
+SIGNOFF PASS for seg_caps and step_caps. Devices are simulated from their schematics and both
+capacitor arrays from their extraction. The sweep, mismatch and crossing records were made from the
+same design by the make targets above.
+
+Every input of the conversion sweep (doc/convert_sweep.md, 18 inputs at tt_1v20_27 and ss_1v08_m40)
+gives a code, with no operating-point failure. Segments 3 to 7 code ideally, and segments 0 to 2 lie
+within three steps, all on the same side, which is the comparator's remaining threshold drift. The
+mismatch runs of make mc are in doc/mc.md: buf_error at most 2.31 mV and comp_offset at most 30 uV over
+40 samples at both slow corners, comp_step at most 1.9 us, with two of the 80 comp_step samples at
+ss_1v08_m40 failing to simulate (a time step too small in one, a lost edge in the other). The crossing
+runs are in doc/crossings.md: comp_step misses on the fast corner at 85 C and 1.08 V, and every other
+short bench holds there.
+
+What stays open is the comparator's stored threshold. Gate tunnelling in its input pair moves TOP by
+up to 301 uV over a frame on the fast corner, so comp_hold is unmet and convert8 misses at ff_1v32_m40.
+An input of source followers on TOP and on a twin capacitor holds the threshold within 35 uV at every
+point, but at Ct near 70 pF it misses the noise row. The notes Comparator threshold hold and Codes at the
+outer corners give every attempt.

@@ -41,22 +41,20 @@ The convert8 and edges6 benches set `minutes` to 40 and 30, slew1 to 15.
 
 ## Whole run
 
-`.ci/run` on a clean clone, with an empty HOME, took 2027 s (34 minutes) on eight cores and ended in
-SIGNOFF OPEN, with every miss on the list of open items. The spec check took 1789 s of that and the
-three planted faults 213 s. Each bench's wall time, from its run folders in that run:
+With the larger unit and both arrays extracted, `.ci/run` on a clean clone of commit b5ca685, with an
+empty HOME and eight cores, took 2624 s (44 minutes; 268 core-minutes of user time) and ended in
+SIGNOFF OPEN for measeg and SIGNOFF PASS for both arrays. The spec check took 2537 s of that and the
+three planted faults of measeg 52 s. The whole-IP benches, from ngspice's own analysis time in that
+run's folders (one thread a run, with up to seven other runs beside it):
 
-| bench | runs | seconds in all | longest run |
+| bench | runs | ngspice seconds in all | longest run |
 |---|---|---|---|
-| convert8 | 8 | 6719 | 907 |
-| edges6 | 1 | 661 | 661 |
-| slew1 | 4 | 883 | 230 |
-| comp_step | 4 | 237 | 60 |
-| comp_noise | 1 | 7 | 7 |
-| comp_hold | 2 | 66 | 33 |
-| az_loop | 4 | 10 | 3 |
-| gs_loop | 4 | 13 | 4 |
-| buf_loop | 4 | 78 | 43 |
-| buf_error | 80 | 1812 | 31 |
+| convert8 | 8 | 9566 | 1343 |
+| edges6 | 1 | 1007 | 1007 |
+| slew1 | 4 | 1185 | 301 |
 
-The run is just over the 30-minute aim. The two convert8 runs at ff, 85 C start only once the first
-eight whole-IP runs have freed their cores, so they set the end of the run.
+A frame now costs about 2.5 to 2.8 core-minutes, a little more than the first circuit's 2.2, since
+the extracted arrays and the parallel switch leaves add nodes. The block benches (80 buf_error and 80
+comp_offset samples, comp_hold at eight points, comp_step, the loops and the noise estimate) run from
+.control sections, which print no analysis time, and fit beside the convert8 runs. convert8 at a slow
+corner, about 22 minutes, sets the floor of the whole run.
