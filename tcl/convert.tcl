@@ -59,10 +59,7 @@ proc convert::check {vin corner} {
 proc convert::configure {} {
     variable root
     variable work
-    set config [file join $work convert.toml]
-    file mkdir [file join $root $work]
-    set channel [open [file join $root $config] w]
-    puts $channel "include = \"signoff/measeg.toml\""
+    lassign [runlog::configuration $root $work convert.toml] config channel
     puts $channel ""
     puts $channel "\[\[bench\]\]"
     puts $channel "name = \"convert1\""

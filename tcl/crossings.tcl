@@ -19,10 +19,7 @@ proc crossings::configure {} {
     variable root
     variable work
     variable corners
-    file mkdir [file join $root $work]
-    set path [file join $work crossings.toml]
-    set channel [open [file join $root $path] w]
-    puts $channel "include = \"signoff/measeg.toml\""
+    lassign [runlog::configuration $root $work crossings.toml] path channel
     dict for {name settings} $corners {
         puts $channel ""
         puts $channel "\[\[corner\]\]"

@@ -25,10 +25,7 @@ proc mc::configure {seeds} {
     variable root
     variable work
     variable corners
-    file mkdir [file join $root $work]
-    set path [file join $work mc.toml]
-    set channel [open [file join $root $path] w]
-    puts $channel "include = \"signoff/measeg.toml\""
+    lassign [runlog::configuration $root $work mc.toml] path channel
     puts $channel ""
     puts $channel "\[\[spec\]\]"
     puts $channel "name = \"mc_comp_resolve\""

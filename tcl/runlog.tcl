@@ -16,6 +16,18 @@ proc runlog::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
+# CONFIGURATIONS
+# A configuration of a make target's own, under build/ where make test never
+# looks, that includes the sign-off configuration. Returns its path, relative
+# to root, and the channel left open for the rest.
+proc runlog::configuration {root work name} {
+    file mkdir [file join $root $work]
+    set path [file join $work $name]
+    set channel [open [file join $root $path] w]
+    puts $channel "include = \"signoff/measeg.toml\""
+    return [list $path $channel]
+}
+
 # Whole text of a file that must exist and hold more than white space
 proc runlog::text {path} {
     if {$path eq ""} {

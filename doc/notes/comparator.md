@@ -102,3 +102,19 @@ copy of the configuration with the bench and a row of 150 uV added, since the be
 The planted fault gs_reset_on_cascode ties the gain-stage reset switch to the cascode node instead of
 the stage output. Applied to a copy of the tree and rebuilt, gs_loop at ss_1v08_m40 printed
 pm_deg = -180 (no unity crossing) where the clean tree prints 81.6.
+
+## Resolve at a crossing and under mismatch
+
+make crossings (doc/crossings.md, schematic with the extracted arrays) ran comp_step on the ff corner
+moved to 85 C and 1.08 V. Polarity B resolved in 0.65 us, but polarity A was still wrong at 2.0 us
+(t_resolve_us 99), with the overdrive at TOP measured as 37.2 uV. The same bench meets the row at the
+four corners (0.8 to 1.45 us) and at the other two crossings. The cause is not found yet. The case is on
+the list of open items and has no fix yet. The drift of TOP is about 6 uV over the 2 us compare, too
+small to account for it alone, so the preamplifier's recovery from its clamp at low supply on the fast
+corner is the first place to look.
+
+make mc (doc/mc.md) ran comp_step over 40 samples at each slow corner. Two samples at ss_1v08_m40 gave
+no figure. Sample 14 stopped with a time step too small at 15 us, at the bias input, and in sample 37
+the second pass lost the bottom-plate edges that its measures time. Both are counted as failures in the
+table. Neither has been analysed or fixed. The other 78 samples resolve within 1.25 us (ss_1v08_m40) and
+1.9 us (ss_1v08_85).
