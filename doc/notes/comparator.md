@@ -108,10 +108,25 @@ pm_deg = -180 (no unity crossing) where the clean tree prints 81.6.
 make crossings (doc/crossings.md, schematic with the extracted arrays) ran comp_step on the ff corner
 moved to 85 C and 1.08 V. Polarity B resolved in 0.65 us, but polarity A was still wrong at 2.0 us
 (t_resolve_us 99), with the overdrive at TOP measured as 37.2 uV. The same bench meets the row at the
-four corners (0.8 to 1.45 us) and at the other two crossings. The cause is not found yet. The case is on
-the list of open items and has no fix yet. The drift of TOP is about 6 uV over the 2 us compare, too
-small to account for it alone, so the preamplifier's recovery from its clamp at low supply on the fast
-corner is the first place to look.
+four corners (0.8 to 1.45 us) and at the other two crossings. The drift of TOP is about 6 uV over the 2 us compare, too small to account for it.
+
+A probe run of the same deck (comp_step at ff, 85 C, 1.08 V, with PO, G, GO and GREF saved; scratch, not
+in the repository) found the cause in the two releases, not in the recovery from the clamp. PO is back
+within 0.1 mV of its final value 1 us after the step, so the preamplifier recovers in time.
+
+- The gain-stage reset opens first and its NMOS switch pulls G down by 0.4 mV. GO then sits 25 mV above
+  GREF with TOP unchanged, which is about 13 uV referred to TOP.
+- The autozero switch opens one clock later and lifts TOP by 35 uV. The bench reads TOP's level just
+  before the step, after this release, so the lift counts against polarity A as offset.
+
+Together the comparator's threshold sits about 48 uV below the level that the bench takes as TOP's
+autozero level. GO settles 77 mV above GREF before the step, and polarity A's 37 uV moves it only
+73 mV down, so every strobe decides wrongly. Polarity B gains the same amount and resolves in 0.65 us.
+In a conversion this offset is common to every level and stays inside the 150 uV common offset, but
+the comp_step row counts it. Two mends are open: a half-size dummy switch on G driven by the opposite
+phase, which removes the 13 uV part at every corner, and a balance of the autozero switch's NMOS and
+PMOS halves so that their charge cancels at the fast corner. Neither has been tried, so the case stays
+on the list of open items.
 
 make mc (doc/mc.md) ran comp_step over 40 samples at each slow corner. Two samples at ss_1v08_m40 gave
 no figure. Sample 14 stopped with a time step too small at 15 us, at the bias input, and in sample 37
