@@ -61,7 +61,7 @@ xwdec dec 0 cparasitic C=20f
 
 .control
 set num_threads=1
-save v(top) v(dec) i(vdd) v(bot0) v(vdd) v(vcm0)
+save v(top) v(dec) i(vdd) v(bot0) v(vdd) v(vcm0) v(strobe) v(xcmp.go) v(xcmp.xloops.gref)
 
 * Three runs. The preamplifier's gate current moves TOP during the 2 us before each step, and
 * its output pulls TOP back through the pair's gate-drain capacitance, so the overdrive that
@@ -165,6 +165,10 @@ echo "alpha = $&alpha"
 echo "overdrive_a_uv = $&overdrive_a_uv"
 echo "overdrive_b_uv = $&overdrive_b_uv"
 echo "idd_comp_ua = $&idd_comp_ua"
+
+* WAVEFORMS
+* Kept in the run folder for the datasheet's resolve plot (doc/plots.py)
+wrdata comp_step.txt v(top) v(dec) v(strobe) v(xcmp.go) v(xcmp.xloops.gref) v(bot0)
 .endc
 
 .end
