@@ -9,6 +9,7 @@ SEEDS ?= 40
 JOBS ?= 2
 export JOBS
 LAYOUTS := build/layout/seg_caps.gds build/layout/step_caps.gds
+MODEL_RUN := build/model/model_run.vvp
 
 .PHONY: all netlists rtl layout convert sweep crossings levels mc array snr test unit tcltest signoff clean
 
@@ -24,11 +25,16 @@ build/xschem/%.spice: xschem/%.sch
 
 # SEQUENCER
 # The d_cosim instance loads this file by name, without an ending.
-rtl: build/rtl/measeg_seq_cosim
+rtl: build/rtl/measeg_seq_cosim $(MODEL_RUN)
 
 build/rtl/measeg_seq_cosim: rtl/measeg_seq.sv rtl/measeg_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# MODEL
+$(MODEL_RUN): rtl/measeg_seq.sv rtl/measeg_model.sv benches/model_run.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s model_run -o $@ $^
 
 # USER TARGETS
 convert:
