@@ -7,6 +7,7 @@ VIN ?= 0.2113
 CORNER ?= tt_1v20_27
 SEEDS ?= 40
 JOBS ?= 2
+PARAMS ?= tests/cases/model_ideal.params
 export JOBS
 LAYOUTS := build/layout/seg_caps.gds build/layout/step_caps.gds
 MODEL_RUN := build/model/model_run.vvp
@@ -51,8 +52,11 @@ crossings: all
 mc: all
 	@tclsh tcl/mc.tcl "$(SEEDS)"
 
-levels snr:
+levels:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+snr: $(MODEL_RUN)
+	@tclsh tcl/snr.tcl -params "$(PARAMS)"
 
 # ARRAYS
 # Draws both arrays into build/layout, which the sign-off configurations name as their

@@ -68,6 +68,7 @@ sets the cores it takes (two by default).
 | `make mc SEEDS=40` | buf_error, comp_offset and comp_step over SEEDS fixed-seed mismatch samples at ss_1v08_m40 and ss_1v08_85 | doc/mc.md |
 | `make sweep` | one conversion for each of 18 inputs across the range, both signs, at tt_1v20_27 and ss_1v08_m40 | doc/convert_sweep.md |
 | `make crossings` | the blocks' short benches at crossings of the ranges that sign-off does not run | doc/crossings.md |
+| `make snr` | a 0.2 V-peak tone on the real-number model, at 1 kHz over 512 start phases and at 1020 Hz, on one core in about 30 s, with the parameter file PARAMS (tests/cases/model_ideal.params unless given) | doc/snr.md |
 
 The project needs the machine's `signoff` command, which judges every row of the specification. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
