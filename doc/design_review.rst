@@ -64,7 +64,9 @@ Plan review
      - make snr at exactly 1 kHz visits only eight sample phases.
      - degrades
      - Sweep the start phase and also run 1020 Hz.
-     - Pending with make snr.
+     - make snr on the ideal parameter file (doc/snr.md, model): the means over the two interleaved
+       halves of 512 start phases at 1 kHz agree within 0.05 dB, and 1020 Hz gives 37.1 dB against
+       the applied tone.
    * - 9
      - VIN of make convert had three readings.
      - degrades
