@@ -7,8 +7,10 @@ VIN ?= 0.2113
 CORNER ?= tt_1v20_27
 SEEDS ?= 40
 JOBS ?= 2
+PARAMS ?= tests/cases/model_ideal.params
 export JOBS
 LAYOUTS := build/layout/seg_caps.gds build/layout/step_caps.gds
+MODEL_RUN := build/model/model_run.vvp
 
 .PHONY: all netlists rtl layout convert sweep crossings levels mc array snr test unit tcltest signoff clean
 
@@ -24,11 +26,16 @@ build/xschem/%.spice: xschem/%.sch
 
 # SEQUENCER
 # The d_cosim instance loads this file by name, without an ending.
-rtl: build/rtl/measeg_seq_cosim
+rtl: build/rtl/measeg_seq_cosim $(MODEL_RUN)
 
 build/rtl/measeg_seq_cosim: rtl/measeg_seq.sv rtl/measeg_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# MODEL
+$(MODEL_RUN): rtl/measeg_seq.sv rtl/measeg_model.sv benches/model_run.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s model_run -o $@ $^
 
 # USER TARGETS
 convert:
@@ -45,8 +52,11 @@ crossings: all
 mc: all
 	@tclsh tcl/mc.tcl "$(SEEDS)"
 
-levels snr:
+levels:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+snr: $(MODEL_RUN)
+	@tclsh tcl/snr.tcl -params "$(PARAMS)"
 
 # ARRAYS
 # Draws both arrays into build/layout, which the sign-off configurations name as their
