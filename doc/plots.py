@@ -1,4 +1,4 @@
-# Usage: python3 doc/plots.py resolve RUN_FOLDER PNG
+# Usage: python3 doc/plots.py resolve RUN_FOLDER PNG | snr DATA PNG
 # Draws the datasheet's curves from the data files that the benches leave in their run folders.
 import sys
 import numpy as np
@@ -48,7 +48,24 @@ def resolve(folder, png):
     figure.savefig(png)
 
 
+# SNR AGAINST LEVEL
+# snr_curve.txt is written by tcl/snr_curve.tcl: level_db amplitude_v model_fit_db ideal_fit_db.
+def snr(path, png):
+    data = np.loadtxt(path, comments="#", ndmin=2)
+    if data.shape[1] != 4 or len(data) < 2:
+        raise SystemExit(f"{path}: expected four columns and at least two levels")
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(data[:, 0], data[:, 3], color="grey", linestyle="--", marker=".", label="ideal mu-255 coder")
+    axis.plot(data[:, 0], data[:, 2], color="tab:blue", marker="o", markersize=3, label="model")
+    axis.set_xlabel("1020 Hz tone peak (dB below 0.3 V)")
+    axis.set_ylabel("SNR against a fitted tone (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("resolve",):
-        raise SystemExit("usage: python3 doc/plots.py resolve RUN_FOLDER PNG")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("resolve", "snr"):
+        raise SystemExit("usage: python3 doc/plots.py resolve RUN_FOLDER PNG | snr DATA PNG")
     globals()[sys.argv[1]](sys.argv[2], sys.argv[3])
