@@ -10,7 +10,7 @@ JOBS ?= 2
 export JOBS
 LAYOUTS := build/layout/seg_caps.gds build/layout/step_caps.gds
 
-.PHONY: all netlists rtl layout convert sweep crossings levels mc array snr test unit tcltest signoff clean
+.PHONY: all netlists rtl layout convert sweep crossings levels mc array snr flow test unit tcltest signoff clean
 
 all: netlists rtl layout
 
@@ -62,6 +62,10 @@ array: build/xschem/seg_caps.spice build/xschem/step_caps.spice
 	tclsh layout/flow.tcl
 	signoff sim signoff/seg_caps.toml seg_ratio --corner $(CORNER) -j 1 --out build/array/seg_ratio
 	signoff sim signoff/step_caps.toml step_ratio --corner $(CORNER) -j 1 --out build/array/step_ratio
+
+# SEQUENCER FLOW
+flow:
+	bash benches/logic_flow.sh
 
 # TESTS
 unit: all
