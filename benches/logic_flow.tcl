@@ -1,5 +1,3 @@
-# Run by benches/logic_flow.sh in openroad, once for each step (layout, slow, fast).
-
 proc fail {message} {
     puts stderr "logic_flow: $message"
     exit 1

@@ -1,5 +1,3 @@
-# Figures of the sequencer's flow bench, from the logs of its openroad steps.
-
 namespace eval flow_figures {
     variable number {-?[0-9]+(\.[0-9]+)?}
 }
