@@ -12,7 +12,7 @@ export JOBS
 LAYOUTS := build/layout/seg_caps.gds build/layout/step_caps.gds
 MODEL_RUN := build/model/model_run.vvp
 
-.PHONY: all netlists rtl layout convert sweep crossings levels mc array snr test unit tcltest signoff clean
+.PHONY: all netlists rtl layout convert sweep crossings levels mc array snr flow test unit tcltest signoff clean
 
 all: netlists rtl layout
 
@@ -72,6 +72,10 @@ array: build/xschem/seg_caps.spice build/xschem/step_caps.spice
 	tclsh layout/flow.tcl
 	signoff sim signoff/seg_caps.toml seg_ratio --corner $(CORNER) -j 1 --out build/array/seg_ratio
 	signoff sim signoff/step_caps.toml step_ratio --corner $(CORNER) -j 1 --out build/array/step_ratio
+
+# SEQUENCER FLOW
+flow:
+	bash benches/logic_flow.sh
 
 # TESTS
 unit: all
