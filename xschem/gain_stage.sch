@@ -33,6 +33,17 @@ C {lab_pin.sym} 760 0 0 0 {name=l13 lab=GB}
 C {lab_pin.sym} 800 -30 0 1 {name=l14 lab=GN}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MG5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 0 0 0 {name=l65 lab=GN}
+C {lab_pin.sym} 1060 -30 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 1060 30 0 1 {name=l67 lab=GD}
+C {lab_pin.sym} 1060 0 0 1 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MG6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 0 0 0 {name=l69 lab=GN}
+C {lab_pin.sym} 1320 -30 0 1 {name=l70 lab=GD}
+C {lab_pin.sym} 1320 30 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1320 0 0 1 {name=l72 lab=VSS}
+T {GD rises one gate after GN falls} 1340 40 0 0 0.2 0.2 {}
 T {coupling and divider} 0 90 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=CC model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 130 0 0 {name=l17 lab=G}
@@ -105,3 +116,9 @@ C {lab_pin.sym} 540 770 0 1 {name=l62 lab=M}
 C {lab_pin.sym} 540 830 0 1 {name=l63 lab=REF}
 C {lab_pin.sym} 540 800 0 1 {name=l64 lab=VSS}
 T {holds the middle at the trip point while open, so S1 sees no voltage} 580 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=SD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 800 0 0 {name=l73 lab=GD}
+C {lab_pin.sym} 800 770 0 1 {name=l74 lab=G}
+C {lab_pin.sym} 800 830 0 1 {name=l75 lab=G}
+C {lab_pin.sym} 800 800 0 1 {name=l76 lab=VSS}
+T {dummy, half of S1: turns on after S1 opens and takes back the charge that S1 left on G} 840 840 0 0 0.2 0.2 {}

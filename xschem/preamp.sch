@@ -131,8 +131,8 @@ C {lab_pin.sym} 500 1120 0 0 {name=l77 lab=AZN}
 C {lab_pin.sym} 540 1090 0 1 {name=l78 lab=MZ}
 C {lab_pin.sym} 540 1150 0 1 {name=l79 lab=TOP}
 C {lab_pin.sym} 540 1120 0 1 {name=l80 lab=VSS}
-T {equal halves, so that their charges cancel on TOP. 8u each, so that the 70 pF on TOP settles well within the acquisition} 580 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1120 0 0 {name=MTP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8u halves, so that the 70 pF on TOP settles well within the acquisition. MTP is 5u so that the charges of MTN and MTP nearly cancel on TOP. At 8u the release lifted TOP by 36 uV at ff 85 C, 1.08 V} 580 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1120 0 0 {name=MTP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 1120 0 0 {name=l81 lab=AZB}
 C {lab_pin.sym} 800 1090 0 1 {name=l82 lab=MZ}
 C {lab_pin.sym} 800 1150 0 1 {name=l83 lab=TOP}

@@ -146,6 +146,11 @@ switch halves four times wider. comp_hold (schematic, signoff sim at each point)
 
 The project's 50 uV is met at ss_1v08_m40 only, so the row stays open.
 
+After the release mend (note Comparator, section Resolve at a crossing), which narrows the autozero
+switch's PMOS half on TOP to 5u and puts a dummy with its gate at the supply on G, comp_hold prints
+64.1/139.4 uV at tt_1v20_27 and 124.1/249.1 uV at ff, 85 C, 1.08 V (schematic, signoff sim). The other
+points were not rerun.
+
 ### Gate current of a single device
 
 Op runs of one 10u/0.3u PMOS with m = 128 (bulk at source) at ff 85 C show that the tunnelling
