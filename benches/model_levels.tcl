@@ -1,0 +1,43 @@
+# model_levels: decision levels of the model on block parameters of this corner and sample
+#
+# Each run extracts the capacitors, the step buffer's offset and gain and the comparator's
+# residual offset (benches model_caps, buf_error at codes 0, 1, 8 and 15 of both signs, and
+# comp_offset), writes them to model.params and takes the 255 levels from the model's harness.
+# The hold leak is left out (hold_tau 0), because comp_hold costs several core-minutes a run
+# and this bench runs 80 times. The levels mode takes no comparator noise.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl model.tcl]
+source [file join $root tcl levels.tcl]
+
+proc main {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not a folder"
+    }
+    set dir $::env(SIGNOFF_DIR)
+
+    lassign [model::extract $dir {caps buffer offset}] parameters times
+    set path [file join $dir model.params]
+    model::write_parameters $path $parameters
+    dict for {deck seconds} $times {
+        if {$deck ne "buffer_fit_residual"} {
+            puts [format "deck %s: %.1f s" $deck $seconds]
+        }
+    }
+    puts [format "buf_offset_mv = %.4f" [expr {[dict get $parameters buf_offset] * 1e3}]]
+    puts [format "buf_gain = %.6f" [dict get $parameters buf_gain]]
+    puts [format "buf_fit_mv = %.4f" [expr {[dict get $times buffer_fit_residual] * 1e3}]]
+    puts [format "comp_offset_signed_uv = %.3f" [expr {[dict get $parameters comp_offset] * 1e6}]]
+    puts [format "alpha = %.5f" [model::alpha $parameters]]
+
+    set levels [model::harness $dir levels $path [file join $dir levels.txt]]
+    set figures [levels::figures [levels::load $levels] [dict get $parameters vr]]
+    puts [format "common_offset_uv = %.3f" [dict get $figures common_offset_uv]]
+    puts [format "nonmonotonic = %d" [dict get $figures nonmonotonic]]
+    puts [format "level_error_steps = %.4f" [dict get $figures level_error_steps]]
+}
+
+if {[catch main message]} {
+    puts stderr "model_levels: $message"
+    exit 1
+}
