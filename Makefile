@@ -51,7 +51,10 @@ crossings: all
 mc: all
 	@tclsh tcl/mc.tcl "$(SEEDS)"
 
-levels snr:
+levels: all
+	@tclsh tcl/leveltable.tcl "$(CORNER)"
+
+snr:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 # ARRAYS

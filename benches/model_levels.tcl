@@ -1,10 +1,6 @@
-# model_levels: decision levels of the model on block parameters of this corner and sample
-#
-# Each run extracts the capacitors, the step buffer's offset and gain and the comparator's
-# residual offset (benches model_caps, buf_error at codes 0, 1, 8 and 15 of both signs, and
-# comp_offset), writes them to model.params and takes the 255 levels from the model's harness.
-# The hold leak is left out (hold_tau 0), because comp_hold costs several core-minutes a run
-# and this bench runs 80 times. The levels mode takes no comparator noise.
+# The hold leak is left out (hold_tau 0), because comp_hold costs about a core-minute a run
+# and this bench runs 80 times in sign-off. The levels mode takes no comparator noise, and the
+# buffer is read at codes 0, 1, 8 and 15 of both signs rather than all sixteen.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model.tcl]

@@ -47,6 +47,7 @@ proc model::deck {bench header netlist {control {}}} {
 # One ngspice run in its own folder under dir, one thread, with the kit's
 # init file beside the deck. Returns the loaded log and the wall time.
 proc model::simulate {dir name text} {
+    variable root
     set folder [file join $dir $name]
     file mkdir $folder
     set deck [file join $folder $name.sp]
@@ -61,7 +62,7 @@ proc model::simulate {dir name text} {
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     set start [clock milliseconds]
     set status [catch {
-        exec env PDK=ihp-sg13g2 ngspice -b $deck >& $log
+        exec env PDK=ihp-sg13g2 ROOT=$root ngspice -b $deck >& $log
     } message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$status} {
@@ -245,7 +246,7 @@ foreach frame 1 2
   else
     let base = 160
   end
-  let t0 = (base+16.8)*tclk_s
+  let t0 = (base+48.8)*tclk_s
   let t1 = (base+188.5)*tclk_s
   let t2 = (base+191.5)*tclk_s
   meas tran g0 find v(xcmp.xloops.xgs.g) at=$&t0
@@ -274,10 +275,11 @@ proc model::write_parameters {path parameters} {
             error "parameter $name is missing"
         }
         set value [dict get $parameters $name]
-        if {![string is double -strict $value] || ![runlog::number [format %.10g $value]]} {
+        if {![string is double -strict $value] || [catch {format %.10g $value} text]
+            || ![runlog::number $text]} {
             error "parameter $name is '$value', not a number"
         }
-        lappend lines [format "%-12s %.10g" $name $value]
+        lappend lines [format "%-12s %s" $name $text]
     }
     foreach name [dict keys $parameters] {
         if {$name ni $names} {
@@ -359,7 +361,7 @@ proc model::harness {dir mode parameters_path out {arguments {}}} {
                 error "no file at $file"
             }
         }
-        if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
+        if {[catch {exec iverilog -g2012 -s model_run -o $binary {*}$sources} message]} {
             error "iverilog: $message"
         }
     }
@@ -375,4 +377,60 @@ proc model::harness {dir mode parameters_path out {arguments {}}} {
         }
     }
     return $out
+}
+
+# AGREEMENT
+# The model's codes file, one "x octet S L V residue" line an input
+proc model::load_codes {path count} {
+    set rows {}
+    set number 0
+    foreach line [split [runlog::text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 6} {
+            error "$path:$number: '[string trim $line]' is not x, octet, S, L, V and residue"
+        }
+        foreach word $words {
+            if {![runlog::number $word]} {
+                error "$path:$number: '$word' is not a number"
+            }
+        }
+        lassign $words x octet sign segment step residue
+        lappend rows [dict create x $x octet [expr {int($octet)}] residue [expr {double($residue)}]]
+    }
+    if {[llength $rows] != $count} {
+        error "$path holds [llength $rows] inputs, not $count"
+    }
+    return $rows
+}
+
+# Residue differences in steps of each input's segment referred to TOP. Each
+# pair is {segment transistor_residue model_residue}, in volts.
+proc model::residue_errors {pairs vr alpha} {
+    if {[llength $pairs] == 0} {
+        error "no residues to compare"
+    }
+    set errors {}
+    foreach pair $pairs {
+        lassign $pair segment transistor model
+        set step [expr {(2 << $segment) * $vr / 8160.0 * $alpha}]
+        lappend errors [expr {abs($model - $transistor) / $step}]
+    }
+    return $errors
+}
+
+proc model::worst {values} {
+    set worst {}
+    foreach value $values {
+        if {$worst eq {} || $value > $worst} {
+            set worst $value
+        }
+    }
+    if {$worst eq {}} {
+        error "no values"
+    }
+    return $worst
 }
