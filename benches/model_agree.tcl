@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model.tcl]
-source [file join $root tcl g711.tcl]
+source [file join $root tcl codes.tcl]
 
 proc main {} {
     if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
@@ -12,7 +12,9 @@ proc main {} {
     set dir $::env(SIGNOFF_DIR)
 
     # PARAMETERS
-    lassign [model::extract $dir {caps buffer offset hold}] parameters times
+    set extraction [model::extract $dir 1]
+    set parameters [dict get $extraction parameters]
+    set times [dict get $extraction seconds]
     set path [file join $dir model.params]
     model::write_parameters $path $parameters
     set vr [dict get $parameters vr]
@@ -25,6 +27,9 @@ proc main {} {
                  [model::deck convert8 $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]] log seconds
     dict set times convert8 $seconds
     set frames [runlog::frames $log 8]
+    if {[runlog::valid_clock $log] != $codes::load_clock} {
+        error "PCM_VALID first rose on clock [runlog::valid_clock $log], not $codes::load_clock, so the sequencer did not run"
+    }
 
     # MODEL
     set inputs [file join $dir inputs.txt]
@@ -49,7 +54,8 @@ proc main {} {
             incr mismatches
         }
         set number [dict get $frame frame]
-        puts [format "frame%d_octets = %d %d" $number [dict get $frame octet] [dict get $row octet]]
+        puts [format "frame%d_octet_transistor = %d" $number [dict get $frame octet]]
+        puts [format "frame%d_octet_model = %d" $number [dict get $row octet]]
         puts [format "frame%d_residue_transistor_mv = %.5f" $number [expr {$transistor * 1e3}]]
         puts [format "frame%d_residue_model_mv = %.5f" $number [expr {$model * 1e3}]]
     }
@@ -58,9 +64,7 @@ proc main {} {
         puts [format "frame%d_residue_error_steps = %.4f" $number $error]
     }
     dict for {deck seconds} $times {
-        if {$deck ne "buffer_fit_residual"} {
-            puts [format "deck %s: %.1f s" $deck $seconds]
-        }
+        puts [format "deck %s: %.1f s" $deck $seconds]
     }
     puts "code_mismatches = $mismatches"
     puts [format "residue_error_steps = %.4f" [model::worst $errors]]

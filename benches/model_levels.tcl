@@ -12,17 +12,17 @@ proc main {} {
     }
     set dir $::env(SIGNOFF_DIR)
 
-    lassign [model::extract $dir {caps buffer offset}] parameters times
+    set extraction [model::extract $dir]
+    set parameters [dict get $extraction parameters]
+    set times [dict get $extraction seconds]
     set path [file join $dir model.params]
     model::write_parameters $path $parameters
     dict for {deck seconds} $times {
-        if {$deck ne "buffer_fit_residual"} {
-            puts [format "deck %s: %.1f s" $deck $seconds]
-        }
+        puts [format "deck %s: %.1f s" $deck $seconds]
     }
     puts [format "buf_offset_mv = %.4f" [expr {[dict get $parameters buf_offset] * 1e3}]]
     puts [format "buf_gain = %.6f" [dict get $parameters buf_gain]]
-    puts [format "buf_fit_mv = %.4f" [expr {[dict get $times buffer_fit_residual] * 1e3}]]
+    puts [format "buf_fit_mv = %.4f" [expr {[dict get $extraction fit_residual] * 1e3}]]
     puts [format "comp_offset_signed_uv = %.3f" [expr {[dict get $parameters comp_offset] * 1e6}]]
     puts [format "alpha = %.5f" [model::alpha $parameters]]
 

@@ -23,8 +23,7 @@ namespace eval model {
 proc model::deck {bench header netlist {control {}}} {
     variable root
     set path [file join $root benches $bench.sp]
-    set text [runlog::text $path]
-    set lines [split [string map [list {$ROOT} $root] $text] \n]
+    set lines [expand [runlog::text $path]]
 
     set body [list [lindex $lines 0] ".include $header" ".include $netlist"]
     set found 0
@@ -44,6 +43,22 @@ proc model::deck {bench header netlist {control {}}} {
     return [join $body \n]\n
 }
 
+# The project's own include files are read into the deck with $ROOT filled in.
+# ngspice lowercases a deck's lines, so a $ROOT left in an included file (the
+# d_cosim path of measeg_tb.inc) would name no environment variable.
+proc model::expand {text} {
+    variable root
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> name]} {
+            lappend lines "* $name" {*}[expand [runlog::text [file join $root $name]]]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return $lines
+}
+
 # One ngspice run in its own folder under dir, one thread, with the kit's
 # init file beside the deck. Returns the loaded log and the wall time.
 proc model::simulate {dir name text} {
@@ -59,17 +74,22 @@ proc model::simulate {dir name text} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    # A deck without a control section of its own would otherwise run the PSP
+    # devices on every core.
+    set kit [runlog::text [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset numdgt=10\n$kit"
+    close $channel
     set start [clock milliseconds]
     set status [catch {
-        exec env PDK=ihp-sg13g2 ROOT=$root ngspice -b $deck >& $log
+        exec env PDK=ihp-sg13g2 ngspice -b $deck >& $log
     } message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$status} {
         error "ngspice failed on $deck ($message), see $log"
     }
     foreach line [split [runlog::text $log] \n] {
-        if {[regexp {^\s*(Error|ERROR)\M} $line] && ![regexp {^\s*Error: measure} $line]} {
+        if {[regexp {^\s*(Error|ERROR)\M|Unable to open|mismatched XSPICE} $line]} {
             error "$log: [string trim $line]"
         }
     }
@@ -292,10 +312,10 @@ proc model::write_parameters {path parameters} {
 }
 
 # EXTRACTION
-# The decks named in parts, at the corner and sample of the environment.
-# Parts left out are written as they stand in the model's ideal file (no
-# noise, no leak). Returns the parameters and each deck's wall time.
-proc model::extract {dir parts} {
+# Every parameter at the corner and sample of the environment. Without hold,
+# hold_tau stays 0, and comp_noise is always 0. Returns a dict of the
+# parameters, each deck's wall time and the buffer fit's worst residual.
+proc model::extract {dir {hold 0}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VCM SIGNOFF_VR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -314,10 +334,6 @@ proc model::extract {dir parts} {
                         comp_noise 0 noise_seed $seed hold_tau 0]
     set times [dict create]
 
-    if {"caps" ni $parts || "buffer" ni $parts || "offset" ni $parts} {
-        error "the capacitors, the buffer and the comparator offset are always extracted"
-    }
-
     lassign [simulate $dir caps [deck model_caps $header $netlist]] log seconds
     dict set times caps $seconds
     set parameters [dict merge $parameters [capacitors $log]]
@@ -328,7 +344,7 @@ proc model::extract {dir parts} {
     set fit [fit_buffer [buffer_readings [dict get $log path] $buffer_codes] $parameters]
     dict set parameters buf_offset [dict get $fit buf_offset]
     dict set parameters buf_gain [dict get $fit buf_gain]
-    dict set times buffer_fit_residual [dict get $fit fit_residual]
+    set residual [dict get $fit fit_residual]
 
     lassign [simulate $dir offset [deck comp_offset $header $netlist]] log seconds
     dict set times offset $seconds
@@ -337,14 +353,14 @@ proc model::extract {dir parts} {
     }
     dict set parameters comp_offset [expr {[runlog::figure $log offset_signed_uv] * 1e-6}]
 
-    if {"hold" in $parts} {
+    if {$hold} {
         lassign [simulate $dir hold [deck comp_hold $header $netlist [hold_control]]] log seconds
         dict set times hold $seconds
         dict set parameters hold_tau [hold_tau \
             [runlog::figure $log hold_integral_1] [runlog::figure $log hold_drift_1] \
             [runlog::figure $log hold_integral_2] [runlog::figure $log hold_drift_2]]
     }
-    return [list $parameters $times]
+    return [dict create parameters $parameters seconds $times fit_residual $residual]
 }
 
 # HARNESS

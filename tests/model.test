@@ -185,6 +185,13 @@ test model-deck-kept {without a control the bench's own is kept} -body {
     regexp {offset_signed_uv} [model::deck comp_offset /h.spice /n.spice]
 } -result 1
 
+test model-deck-inline {the whole-IP harness is read in, its sequencer path filled in} -body {
+    set text [model::deck convert8 /h.spice /n.spice]
+    list [regexp {\$ROOT} $text] [regexp {\.include[^\n]*measeg_tb} $text] \
+        [expr {[string first "sim_args=\[\"$root/build/rtl/measeg_seq_cosim\"\]" $text] > 0}] \
+        [regexp {\.subckt measeg_core} $text]
+} -result {0 0 1 1}
+
 test model-deck-none {a bench without a control section cannot take one} -body {
     model::deck convert8 /h.spice /n.spice ".control\n.endc"
 } -returnCodes error -match glob -result {*has no .control section to replace}
