@@ -1,5 +1,5 @@
-# The hold leak is left out (hold_tau 0), because comp_hold costs about a core-minute a run
-# and this bench runs 80 times in sign-off. The levels mode takes no comparator noise, and the
+# The hold leak is left out (hold_tau 0), because comp_hold costs about 40 s a run and this
+# bench runs 80 times in sign-off. The levels mode takes no comparator noise, and the
 # buffer is read at codes 0, 1, 8 and 15 of both signs rather than all sixteen.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
