@@ -36,7 +36,9 @@ Against the plan's table, `signoff run` now holds these whole-IP runs:
 
 That is 78 frames, about 170 core-minutes, plus the 80 buf_error mismatch runs (10 to 25 s each), the
 comparator benches and the logic bench. The longest single run, convert8 at a slow corner, takes 17 to
-20 minutes, which sets the floor of the whole run on eight cores. model_agree is not built yet.
+20 minutes, which sets the floor of the whole run on eight cores. model_agree adds convert8's eight frames at each corner, 1535 s of ngspice at tt_1v20_27 on a
+shared machine, and model_levels about 28 s a mismatch sample (see the note Model parameters from
+block simulations).
 The convert8 and edges6 benches set `minutes` to 40 and 30, slew1 to 15.
 
 ## Whole run
