@@ -52,8 +52,8 @@ crossings: all
 mc: all
 	@tclsh tcl/mc.tcl "$(SEEDS)"
 
-levels:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+levels: all
+	@tclsh tcl/leveltable.tcl "$(CORNER)"
 
 snr: $(MODEL_RUN)
 	@tclsh tcl/snr.tcl -params "$(PARAMS)"
