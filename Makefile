@@ -12,7 +12,7 @@ export JOBS
 LAYOUTS := build/layout/seg_caps.gds build/layout/step_caps.gds
 MODEL_RUN := build/model/model_run.vvp
 
-.PHONY: all netlists rtl layout convert sweep crossings levels mc array snr flow test unit tcltest signoff clean
+.PHONY: all netlists rtl layout convert sweep crossings levels mc array snr flow plots test unit tcltest signoff clean
 
 all: netlists rtl layout
 
@@ -54,6 +54,19 @@ mc: all
 
 levels: all
 	@tclsh tcl/leveltable.tcl "$(CORNER)"
+
+# DATASHEET CURVES
+# doc/plots.py needs matplotlib, which CI does not install.
+PLOT_PARAMS := build/levels/ss_1v08_m40/spec/model_levels/ss_1v08_m40/model.params
+
+plots: all $(MODEL_RUN)
+	@mkdir -p build/plots
+	signoff sim signoff/measeg.toml comp_step --corner tt_1v20_27 -j 1 --out build/plots/comp_step
+	python3 doc/plots.py resolve build/plots/comp_step/spec/comp_step/tt_1v20_27 doc/comp_resolve.png
+	tclsh tcl/leveltable.tcl ss_1v08_m40 > build/plots/levels_ss_1v08_m40.txt
+	python3 doc/plots.py levels build/plots/levels_ss_1v08_m40.txt doc/level_error.png
+	tclsh tcl/snr_curve.tcl -params $(PLOT_PARAMS)
+	python3 doc/plots.py snr build/plots/snr_curve.txt doc/snr_level.png
 
 snr: $(MODEL_RUN)
 	@tclsh tcl/snr.tcl -params "$(PARAMS)"

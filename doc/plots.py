@@ -1,4 +1,4 @@
-# Usage: python3 doc/plots.py resolve RUN_FOLDER PNG | snr DATA PNG
+# Usage: python3 doc/plots.py resolve RUN_FOLDER PNG | snr DATA PNG | levels TABLE PNG
 # Draws the datasheet's curves from the data files that the benches leave in their run folders.
 import sys
 import numpy as np
@@ -65,7 +65,34 @@ def snr(path, png):
     figure.savefig(png)
 
 
+# DECISION-LEVEL ERROR
+# The table that make levels prints: S L V lower_mv upper_mv step_uv midpoint_mv error, a row a level.
+def levels(path, png):
+    rows = []
+    with open(path) as table:
+        for line in table:
+            words = line.split()
+            if len(words) == 8 and all(w.lstrip("-").isdigit() for w in words[:3]):
+                sign, segment, step = (int(w) for w in words[:3])
+                index = 128 + 16 * segment + step if sign else 127 - 16 * segment - step
+                rows.append((index, float(words[7])))
+    if len(rows) != 255:
+        raise SystemExit(f"{path}: {len(rows)} levels, not 255")
+    rows.sort()
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axis.plot([r[0] for r in rows], [r[1] for r in rows], color="tab:blue", marker=".", markersize=3, linewidth=0.8)
+    for limit in (-0.5, 0.5):
+        axis.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8)
+    axis.set_xlim(0, 256)
+    axis.set_ylim(-0.6, 0.6)
+    axis.set_xlabel("code index n (0 most negative, 255 most positive)")
+    axis.set_ylabel("error from G.711 (steps)")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("resolve", "snr"):
-        raise SystemExit("usage: python3 doc/plots.py resolve RUN_FOLDER PNG | snr DATA PNG")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("resolve", "snr", "levels"):
+        raise SystemExit("usage: python3 doc/plots.py resolve RUN_FOLDER PNG | snr DATA PNG | levels TABLE PNG")
     globals()[sys.argv[1]](sys.argv[2], sys.argv[3])
