@@ -32,6 +32,7 @@ other, and the code is monotonic by construction.
 | comparator | spice/comparator.sp | PMOS-input preamp autozeroed onto TOP (Ct near 70 pF) through 8 um switch halves, with 137 pF of switched acquisition capacitance, AC-coupled cascode gain stage with a replica trip point, level shift, StrongARM latch |
 | measeg_core | spice/measeg_core.sp | the four blocks and the bias leaf that mirrors IBIAS |
 | sequencer | rtl/measeg_seq.sv | the 193-clock frame, run in ngspice as a d_cosim instance under Icarus |
+| model | rtl/measeg_model.sv | real-number model of the four analog blocks, driven by the same sequencer in Icarus (benches/model_run.sv), with its parameters taken from block simulations (tcl/model.tcl) |
 
 The leaves are xschem schematics in xschem/. Both capacitor arrays are drawn (layout/arrays.tcl), and every
 bench that holds them simulates their extraction. The benches are plain ngspice decks in benches/, and the
@@ -68,7 +69,12 @@ sets the cores it takes (two by default).
 | `make mc SEEDS=40` | buf_error, comp_offset and comp_step over SEEDS fixed-seed mismatch samples at ss_1v08_m40 and ss_1v08_85 | doc/mc.md |
 | `make sweep` | one conversion for each of 18 inputs across the range, both signs, at tt_1v20_27 and ss_1v08_m40 | doc/convert_sweep.md |
 | `make crossings` | the blocks' short benches at crossings of the ranges that sign-off does not run | doc/crossings.md |
+| `make levels CORNER=ss_1v08_m40` | the model's 255 decision levels at CORNER on block parameters without mismatch: S, L, V, lower and upper limit, step, midpoint and error, then the margin of each convert8 input | printed |
 | `make snr` | a 0.2 V-peak tone on the real-number model, at 1 kHz over 512 start phases and at 1020 Hz, on one core in about 30 s, with the parameter file PARAMS (tests/cases/model_ideal.params unless given) | doc/snr.md |
+| `make flow` | the sequencer through the stock OpenROAD flow with its slow and fast timing and layout checks, about two minutes | printed, doc/notes/sequencer-flow.md |
+| `make plots` | the datasheet's curves (needs matplotlib) | doc/*.png |
+
+The logic_flow bench uses OpenROAD-flow-scripts where the machine has it ($FLOW_HOME, platform ihp-sg13g2), and `make plots` needs the Python package matplotlib (`python3 -m pip install matplotlib`), which nothing in CI uses.
 
 The project needs the machine's `signoff` command, which judges every row of the specification. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
