@@ -25,7 +25,7 @@ Plan review
      - The common offset is the mean shift of the sign level and the fourteen segment starts, which only
        the comparator and the segment array set.
      - tcltest cases in tests/levels.test (uniform and buffer-shaped shifts in both signs). model_levels
-       over 40 samples at both slow corners is pending with the model.
+       over 40 samples at both slow corners (model_common_offset in signoff run).
    * - 2
      - common_offset_uv was signed against a max-only limit, so a negative mean passed by sign alone.
      - serious
@@ -54,7 +54,8 @@ Plan review
        of the (3,2,-) input.
      - serious
      - The targets (3 mV, 50 uV) carry the codes row.
-     - convert8 at four corners. The margin printout of make levels is pending with the model.
+     - convert8 at four corners, and make levels, which prints each convert8 input's margin on the model
+       (0.30 step at least at ss_1v08_m40, (0,9,+)).
    * - 7
      - No CPU budget for sign-off.
      - risk
@@ -119,8 +120,8 @@ acquisition and hold. A third reading then checked the fixes and found three mor
      - The open switches on TOP and on the gain-stage input keep both ends off the rails.
      - comp_hold on the ff corner at 85 C and both supply ends (project row comp_hold), unmet and in
        signoff/pending: gate tunnelling in the preamp's input pair, not switch leakage, moves TOP by
-       about 0.35 mV there (note Comparator threshold hold). convert8 at ff 85 C waits with the other
-       crossing runs in signoff/pending.
+       about 0.35 mV there (note Comparator threshold hold). convert8 at ff 85 C and both supply ends
+       is a project row (codes_upper_fast_hot, codes_lower_fast_hot).
    * - 14
      - The noise held on TOP at the autozero release comes mostly from the preamp and is never
        cancelled. With the array alone it is about 21 uV against the 16 uV limit.
