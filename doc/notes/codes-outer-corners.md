@@ -69,3 +69,19 @@ resolve time and the supply current. A scratch run with a 19 um unit (Ct near 14
 24's noise to 14.4 uV, so the next step is a larger Ct together with the follower input, paid for in
 area and in the buffer's drive of a larger CX128. The row stays open with its best figure (1 code,
 4 steps at ff_1v32_m40).
+
+## After the release offset was reduced
+
+The comparator then got a dummy switch on the gain-stage input and a narrower autozero PMOS half on TOP
+(note Comparator, Resolve at a crossing), which moves its offset by 20 to 37 uV toward zero. convert8 on
+the extracted arrays, run once at each corner with `signoff sim` on that design, gave:
+
+| corner | upper_code_errors | lower_step_error | idd_ua |
+|---|---|---|---|
+| tt_1v20_27 | 0 | 1 | 270.4 |
+| ss_1v08_m40 | 0 | 0 | 248.4 |
+| ss_1v08_85 | 0 | 1 | 252.3 |
+| ff_1v32_m40 | 1 | 3 | |
+
+codes_lower is met at every corner, at ff_1v32_m40 with no step to spare. codes_upper still misses at
+ff_1v32_m40, where (3,2,-) codes as (3,3,-), and stays open with the drift as its cause.
