@@ -1,5 +1,5 @@
-# The model takes the hold leak from comp_hold here but no comparator noise, because the
-# transistor transient carries none.
+# The model takes the hold leak and the constant drift from comp_hold here but no comparator
+# noise, because the transistor transient carries none.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model.tcl]
@@ -20,6 +20,9 @@ proc main {} {
     set vr [dict get $parameters vr]
     set alpha [model::alpha $parameters]
     puts [format "hold_tau_ms = %.4f" [expr {[dict get $parameters hold_tau] * 1e3}]]
+    puts [format "hold_drift_uv_per_ms = %.3f" [expr {[dict get $parameters hold_drift] * 1e3}]]
+    puts [format "az_pedestal_uv = %.3f" [expr {[dict get $parameters az_pedestal] * 1e6}]]
+    puts [format "comp_offset_uv = %.3f" [expr {[dict get $parameters comp_offset] * 1e6}]]
     puts [format "alpha = %.5f" $alpha]
 
     # TRANSISTORS

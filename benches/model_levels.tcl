@@ -1,5 +1,6 @@
-# The hold leak is left out (hold_tau 0), because comp_hold costs about 40 s a run and this
-# bench runs 80 times in sign-off. The levels mode takes no comparator noise, and the
+# The hold leak and the constant drift are left out (hold_tau 0, hold_drift 0), because comp_hold
+# costs about 40 s a run and this bench runs 80 times in sign-off. The autozero pedestal comes
+# free from the comp_offset run. The levels mode takes no comparator noise, and the
 # buffer is read at codes 0, 1, 8 and 15 of both signs rather than all sixteen.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -23,7 +24,9 @@ proc main {} {
     puts [format "buf_offset_mv = %.4f" [expr {[dict get $parameters buf_offset] * 1e3}]]
     puts [format "buf_gain = %.6f" [dict get $parameters buf_gain]]
     puts [format "buf_fit_mv = %.4f" [expr {[dict get $extraction fit_residual] * 1e3}]]
-    puts [format "comp_offset_signed_uv = %.3f" [expr {[dict get $parameters comp_offset] * 1e6}]]
+    puts [format "comp_offset_signed_uv = %.3f" [expr {[dict get $extraction offset_signed] * 1e6}]]
+    puts [format "az_pedestal_uv = %.3f" [expr {[dict get $parameters az_pedestal] * 1e6}]]
+    puts "comp_hold is not run, so hold_drift is 0"
     puts [format "alpha = %.5f" [model::alpha $parameters]]
 
     set levels [model::harness $dir levels $path [file join $dir levels.txt]]

@@ -28,27 +28,34 @@ module measeg_model (
     real    cyt;                   // sets only the loop's feedback factor, which buf_gain carries
     real    cf;
     real    buf_offset, buf_gain;
+    // TOP is counted from its level just before the autozero opens. comp_offset
+    // is the stored threshold and az_pedestal TOP's step at the release, both
+    // from that level, so the pedestal moves the residue but not the decision.
     real    comp_offset, comp_noise;
     integer noise_seed;
-    real    hold_tau;
+    real    hold_tau;              // seconds, leak toward TOP's level after the release
+    real    az_pedestal;           // volts
+    real    hold_drift;            // volts a second, while TOP holds
 
     // STATE
-    real    top = 0.0;             // TOP in volts from its autozero level
+    real    top = 0.0;             // TOP in volts from its level before the release
     real    bufo;
     real    plate[9];              // CX bottom plates
     real    y_plate[4];            // CY bottom plates
     real    ctotal;
     real    last_time = 0.0;       // seconds
     bit     loaded = 1'b0;
+    bit     holding = 1'b0;        // AZ open since the last settle
 
     initial DEC = 1'b0;
 
     // PARAMETER FILE
-    localparam int NAMES = 24;
+    localparam int NAMES = 26;
 
     string  names[NAMES] = '{"vcm", "vr", "cx1", "cx2", "cx4", "cx8", "cx16", "cx32", "cx64", "cx128",
                              "cxh", "ctop", "cy1", "cy2", "cy4", "cy8", "cyt", "cf", "buf_offset",
-                             "buf_gain", "comp_offset", "comp_noise", "noise_seed", "hold_tau"};
+                             "buf_gain", "comp_offset", "comp_noise", "noise_seed", "hold_tau",
+                             "az_pedestal", "hold_drift"};
     real    values[NAMES];
     bit     given[NAMES];
 
@@ -128,6 +135,8 @@ module measeg_model (
         comp_noise  = values[21];
         noise_seed  = $rtoi(values[22]);
         hold_tau    = values[23];
+        az_pedestal = values[24];
+        hold_drift  = values[25];
 
         ctotal = ctop;
         for (int g = 0; g < 9; g++)
@@ -183,8 +192,9 @@ module measeg_model (
     endfunction
 
     // TOP PLATE
-    // Each plate's move couples onto TOP by its share of the total, and TOP
-    // leaks toward its autozero level with hold_tau while it holds.
+    // Each plate's move couples onto TOP by its share of the total. While TOP
+    // holds it leaks toward its level after the release with hold_tau and
+    // moves at hold_drift besides.
     task automatic settle();
         real now, moved;
 
@@ -192,8 +202,11 @@ module measeg_model (
             return;
 
         now = $realtime * 1e-9;
-        if (!AZ && hold_tau > 0.0)
-            top = top * $exp(-(now - last_time) / hold_tau);
+        if (holding) begin
+            if (hold_tau > 0.0)
+                top = az_pedestal + (top - az_pedestal) * $exp(-(now - last_time) / hold_tau);
+            top += hold_drift * (now - last_time);
+        end
         last_time = now;
 
         for (int b = 0; b < 4; b++)
@@ -206,8 +219,14 @@ module measeg_model (
             plate[g] = moved;
         end
 
-        if (AZ)
+        // autozero and its release
+        if (AZ === 1'b0) begin
+            if (!holding)
+                top += az_pedestal;
+        end else begin
             top = 0.0;
+        end
+        holding = (AZ === 1'b0);
     endtask
 
     always @(SIN or SCM or SRP or SRN or SBF or YC or YP or YN or BRST or AZ or VIN or loaded)

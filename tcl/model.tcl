@@ -9,6 +9,7 @@ namespace eval model {
         cx1 cx2 cx4 cx8 cx16 cx32 cx64 cx128 cxh ctop
         cy1 cy2 cy4 cy8 cyt cf
         buf_offset buf_gain comp_offset comp_noise noise_seed hold_tau
+        az_pedestal hold_drift
     }
     variable segment_groups {cx1 cx2 cx4 cx8 cx16 cx32 cx64 cx128}
     variable step_groups {cy1 cy2 cy4 cy8}
@@ -19,8 +20,9 @@ namespace eval model {
 
 # DECKS
 # A bench's circuit under the corner's header and cells. Its own .control
-# section is kept, or replaced by the one given.
-proc model::deck {bench header netlist {control {}}} {
+# section is kept, or replaced by the one given. Lines in extra go at the end
+# of the section that is kept.
+proc model::deck {bench header netlist {control {}} {extra {}}} {
     variable root
     set path [file join $root benches $bench.sp]
     set lines [expand [runlog::text $path]]
@@ -39,6 +41,13 @@ proc model::deck {bench header netlist {control {}}} {
             error "$path has no .control section to replace"
         }
         lappend body {*}[split [string trim $control] \n] .end
+    }
+    if {$extra ne {}} {
+        set end [lsearch -regexp $body {(?i)^\s*\.endc\M}]
+        if {$end < 0} {
+            error "$path has no .control section to add to"
+        }
+        set body [linsert $body $end {*}[split [string trim $extra] \n]]
     }
     return [join $body \n]\n
 }
@@ -231,6 +240,38 @@ end
 }]
 }
 
+# OFFSET AND PEDESTAL
+# comp_offset's own control refers its offset to TOP as TOP stands at its read
+# (top1, clock 21.5), after all three releases. TOP is also read just before the
+# autozero opens (clock 13.9, as convert8 reads it) and 2.8 clocks after, where
+# comp_hold's frames start to count the drift and the acquisition capacitor's
+# release has settled.
+proc model::offset_extra {} {
+    return {
+let before = 13.9*tclk_s
+let after = 16.8*tclk_s
+meas tran top_before find v(top) at=$&before
+meas tran top_after find v(top) at=$&after
+let az_pedestal_uv = (top_after-top_before)*1e6
+let top_read_uv = (top1-top_before)*1e6
+echo "az_pedestal_uv = $&az_pedestal_uv"
+echo "top_read_uv = $&top_read_uv"
+}
+}
+
+# The model counts TOP and its threshold from TOP's level before the release,
+# so the bench's offset takes TOP's move up to its read.
+proc model::offset_parameters {log} {
+    if {[runlog::figure $log offset_uv] >= 999} {
+        error "[dict get $log path]: the gain stage clipped, so the offset was not read"
+    }
+    set offset [runlog::figure $log offset_signed_uv]
+    set read [runlog::figure $log top_read_uv]
+    set pedestal [runlog::figure $log az_pedestal_uv]
+    return [dict create comp_offset [expr {($offset + $read) * 1e-6}] \
+                az_pedestal [expr {$pedestal * 1e-6}] offset_signed [expr {$offset * 1e-6}]]
+}
+
 # HOLD
 # Each frame of the hold bench prints the signed drift of the threshold
 # referred to TOP and the integral of TOP's departure from its autozero level.
@@ -248,6 +289,32 @@ proc model::hold_tau {first_integral first_drift second_integral second_drift} {
         error "the threshold moves away from the residue (time constant $tau s), which a leak cannot stand for"
     }
     return $tau
+}
+
+# What is left of each frame's drift once the leak is taken out is common to
+# both, a constant rate of TOP over the hold.
+proc model::hold_drift {first_integral first_drift second_integral second_drift tau seconds} {
+    if {$seconds <= 0} {
+        error "the hold lasts $seconds s"
+    }
+    set common [expr {($first_drift + $second_drift) / 2.0}]
+    if {$tau > 0} {
+        set common [expr {$common + ($first_integral + $second_integral) / (2.0 * $tau)}]
+    }
+    return [expr {$common / $seconds}]
+}
+
+proc model::hold_parameters {log} {
+    foreach name {hold_integral_1 hold_drift_1 hold_integral_2 hold_drift_2 hold_seconds_1 hold_seconds_2} {
+        set $name [runlog::figure $log $name]
+    }
+    if {abs($hold_seconds_1 - $hold_seconds_2) > 1e-3 * abs($hold_seconds_1)} {
+        error [format "%s: the frames hold for %.3f and %.3f us" [dict get $log path] \
+                   [expr {$hold_seconds_1 * 1e6}] [expr {$hold_seconds_2 * 1e6}]]
+    }
+    set tau [hold_tau $hold_integral_1 $hold_drift_1 $hold_integral_2 $hold_drift_2]
+    set rate [hold_drift $hold_integral_1 $hold_drift_1 $hold_integral_2 $hold_drift_2 $tau $hold_seconds_1]
+    return [dict create hold_tau $tau hold_drift $rate]
 }
 
 proc model::hold_control {} {
@@ -279,8 +346,10 @@ foreach frame 1 2
   let gain = (g2-g1)/(top2-top1)
   let drift = (g1-g0)/gain
   let departure = area - top0*(t1-t0)
+  let span = t1-t0
   echo "hold_drift_$frame = $&drift"
   echo "hold_integral_$frame = $&departure"
+  echo "hold_seconds_$frame = $&span"
 end
 .endc
 }
@@ -313,8 +382,9 @@ proc model::write_parameters {path parameters} {
 
 # EXTRACTION
 # Every parameter at the corner and sample of the environment. Without hold,
-# hold_tau stays 0, and comp_noise is always 0. Returns a dict of the
-# parameters, each deck's wall time and the buffer fit's worst residual.
+# hold_tau and hold_drift stay 0, and comp_noise is always 0. Returns a dict of
+# the parameters, each deck's wall time, the buffer fit's worst residual and
+# comp_offset's own figure.
 proc model::extract {dir {hold 0}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VCM SIGNOFF_VR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -331,7 +401,7 @@ proc model::extract {dir {hold 0}} {
         set seed $::env(SIGNOFF_SEED)
     }
     set parameters [dict create vcm $::env(SIGNOFF_VCM) vr $::env(SIGNOFF_VR) \
-                        comp_noise 0 noise_seed $seed hold_tau 0]
+                        comp_noise 0 noise_seed $seed hold_tau 0 hold_drift 0]
     set times [dict create]
 
     lassign [simulate $dir caps [deck model_caps $header $netlist]] log seconds
@@ -346,21 +416,19 @@ proc model::extract {dir {hold 0}} {
     dict set parameters buf_gain [dict get $fit buf_gain]
     set residual [dict get $fit fit_residual]
 
-    lassign [simulate $dir offset [deck comp_offset $header $netlist]] log seconds
+    lassign [simulate $dir offset [deck comp_offset $header $netlist {} [offset_extra]]] log seconds
     dict set times offset $seconds
-    if {[runlog::figure $log offset_uv] >= 999} {
-        error "[dict get $log path]: the gain stage clipped, so the offset was not read"
-    }
-    dict set parameters comp_offset [expr {[runlog::figure $log offset_signed_uv] * 1e-6}]
+    set offset [offset_parameters $log]
+    dict set parameters comp_offset [dict get $offset comp_offset]
+    dict set parameters az_pedestal [dict get $offset az_pedestal]
 
     if {$hold} {
         lassign [simulate $dir hold [deck comp_hold $header $netlist [hold_control]]] log seconds
         dict set times hold $seconds
-        dict set parameters hold_tau [hold_tau \
-            [runlog::figure $log hold_integral_1] [runlog::figure $log hold_drift_1] \
-            [runlog::figure $log hold_integral_2] [runlog::figure $log hold_drift_2]]
+        set parameters [dict merge $parameters [hold_parameters $log]]
     }
-    return [dict create parameters $parameters seconds $times fit_residual $residual]
+    return [dict create parameters $parameters seconds $times fit_residual $residual \
+                offset_signed [dict get $offset offset_signed]]
 }
 
 # HARNESS

@@ -144,6 +144,105 @@ test model-hold-none {no drift difference is no leak} -body {
     model::hold_tau 1e-6 20e-6 -1e-6 20e-6
 } -result 0.0
 
+# A leak of 10 ms on integrals of +-1 uV s and 40 uV common to both frames over 80 us
+test model-hold-drift {the part common to both frames over the hold is the rate} -body {
+    format %.4f [model::hold_drift 1e-6 -60e-6 -1e-6 140e-6 10e-3 80e-6]
+} -result 0.5000
+
+test model-hold-drift-negative {a common part that falls gives a negative rate} -body {
+    format %.4f [model::hold_drift 1e-6 -140e-6 -1e-6 60e-6 10e-3 80e-6]
+} -result -0.5000
+
+test model-hold-drift-unequal {integrals that do not cancel leave their leak out of the rate} -body {
+    format %.4f [model::hold_drift 1e-6 -80e-6 -0.5e-6 70e-6 10e-3 80e-6]
+} -result 0.2500
+
+test model-hold-drift-no-leak {without a leak the rate is the mean drift} -body {
+    format %.4f [model::hold_drift 1e-6 20e-6 -1e-6 20e-6 0.0 80e-6]
+} -result 0.2500
+
+test model-hold-drift-time {a hold without time fails} -body {
+    model::hold_drift 1e-6 -60e-6 -1e-6 140e-6 10e-3 0
+} -returnCodes error -result {the hold lasts 0 s}
+
+proc hold_log {{drop {}} {replace {}}} {
+    set lines {}
+    foreach {name value} {hold_drift_1 -60e-6 hold_integral_1 1e-6 hold_seconds_1 80e-6
+                          hold_drift_2 140e-6 hold_integral_2 -1e-6 hold_seconds_2 80e-6} {
+        if {[dict exists $replace $name]} {
+            set value [dict get $replace $name]
+        }
+        if {$name ne $drop} {
+            lappend lines "$name = $value"
+        }
+    }
+    lappend lines "Note: Simulation executed from .control section"
+    runlog::load [makeFile [join $lines \n] hold.log]
+}
+
+test model-hold-parameters {the leak and the rate come from the hold log} -body {
+    set hold [model::hold_parameters [hold_log]]
+    list [format %.4f [expr {[dict get $hold hold_tau] * 1e3}]] [format %.4f [dict get $hold hold_drift]]
+} -result {10.0000 0.5000}
+
+test model-hold-parameters-missing {a log without the second frame's drift fails} -body {
+    model::hold_parameters [hold_log hold_drift_2]
+} -returnCodes error -match glob -result {*has no hold_drift_2}
+
+test model-hold-parameters-garbled {a garbled drift fails} -body {
+    model::hold_parameters [hold_log {} {hold_drift_1 -6.0e-5x}]
+} -returnCodes error -match glob -result {*unreadable line 'hold_drift_1 = -6.0e-5x'}
+
+test model-hold-parameters-failed {a failed measure fails} -body {
+    model::hold_parameters [hold_log {} {hold_integral_2 failed}]
+} -returnCodes error -match glob -result {*the measure hold_integral_2 failed in ngspice}
+
+test model-hold-parameters-frames {frames of different length fail} -body {
+    model::hold_parameters [hold_log {} {hold_seconds_2 90e-6}]
+} -returnCodes error -match glob -result {*the frames hold for 80.000 and 90.000 us}
+
+# OFFSET AND PEDESTAL
+proc offset_log {{drop {}} {replace {}}} {
+    set lines {}
+    foreach {name value} {offset_signed_uv 1.26 offset_uv 1.26 az_pedestal_uv -3.3 top_read_uv -0.3} {
+        if {[dict exists $replace $name]} {
+            set value [dict get $replace $name]
+        }
+        if {$name ne $drop} {
+            lappend lines "$name = $value"
+        }
+    }
+    lappend lines "Note: Simulation executed from .control section"
+    runlog::load [makeFile [join $lines \n] offset.log]
+}
+
+proc offset_figures {log} {
+    set offset [model::offset_parameters $log]
+    lmap name {comp_offset az_pedestal offset_signed} {
+        format %.3f [expr {[dict get $offset $name] * 1e6}]
+    }
+}
+
+test model-offset {the offset is counted from TOP's level before the release} -body {
+    offset_figures [offset_log]
+} -result {0.960 -3.300 1.260}
+
+test model-offset-positive {a pedestal above that level and a negative offset} -body {
+    offset_figures [offset_log {} {offset_signed_uv -12.5 offset_uv 12.5 az_pedestal_uv 19.0 top_read_uv 21.0}]
+} -result {8.500 19.000 -12.500}
+
+test model-offset-clipped {a clipped gain stage fails} -body {
+    model::offset_parameters [offset_log {} {offset_uv 999}]
+} -returnCodes error -match glob -result {*the gain stage clipped*}
+
+test model-offset-no-pedestal {a log without the pedestal fails} -body {
+    model::offset_parameters [offset_log az_pedestal_uv]
+} -returnCodes error -match glob -result {*has no az_pedestal_uv}
+
+test model-offset-garbled {a garbled read of TOP fails} -body {
+    model::offset_parameters [offset_log {} {top_read_uv -0.3.1}]
+} -returnCodes error -match glob -result {*unreadable line 'top_read_uv = -0.3.1'}
+
 # PARAMETER FILE
 proc complete {} {
     set parameters [dict create]
@@ -158,7 +257,7 @@ test model-parameters-write {every name is written once, in order} -body {
     model::write_parameters $path [complete]
     set words [regexp -all -inline {\S+} [runlog::text $path]]
     list [llength $words] [lindex $words 0] [lindex $words 1] [lindex $words end-1]
-} -result {48 vcm 1.5e-12 hold_tau}
+} -result {52 vcm 1.5e-12 hold_drift}
 
 test model-parameters-missing {a missing parameter fails} -body {
     model::write_parameters [file join [temporaryDirectory] missing.params] [dict remove [complete] ctop]
@@ -191,6 +290,13 @@ test model-deck-inline {the whole-IP harness is read in, its sequencer path fill
         [expr {[string first "sim_args=\[\"$root/build/rtl/measeg_seq_cosim\"\]" $text] > 0}] \
         [regexp {\.subckt measeg_core} $text]
 } -result {0 0 1 1}
+
+test model-deck-extra {lines given go at the end of the bench's own control} -body {
+    set lines [split [model::deck comp_offset /h.spice /n.spice {} "echo first\necho second"] \n]
+    set end [lsearch -regexp $lines {^\.endc}]
+    list [lindex $lines [expr {$end - 2}]] [lindex $lines [expr {$end - 1}]] \
+        [expr {[lsearch $lines {echo "offset_uv = $&offset_uv"}] < $end - 2}]
+} -result {{echo first} {echo second} 1}
 
 test model-deck-none {a bench without a control section cannot take one} -body {
     model::deck convert8 /h.spice /n.spice ".control\n.endc"
