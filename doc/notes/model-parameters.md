@@ -14,10 +14,29 @@ writes the parameter file model.params into the run's folder. Both model benches
 | cy1 to cy8, cyt, cf | model_caps | the same on SUM of the extracted step_caps |
 | ctop | model_caps | a unit AC current into TOP of the segment array with its switches and wiring, every bottom on VCM, and the comparator in its compare phase with both loops held at their operating point by 1 GH inductors (as in comp_noise). TOP's whole capacitance less the nine groups |
 | buf_offset, buf_gain | buf_error's circuit with its own control section | BUFO at the strobe for codes 0, 1, 8 and 15 of both signs, each a transient from reset. A least-squares line of BUFO - VCM against the move that the measured CY/CF ratios alone give. The intercept is buf_offset and the slope is buf_gain |
-| comp_offset | comp_offset, whole | offset_signed_uv. A clipped gain stage (offset_uv 999) fails the run |
-| hold_tau | comp_hold's circuit with its own control section | signed threshold drift referred to TOP and the integral of TOP's departure from its autozero level, for each of the two mirrored frames. The difference of the frames gives the leak time constant, tau = -(integral difference)/(drift difference), and takes out the part of the drift that keeps its sign |
+| comp_offset | comp_offset, whole, with lines added to its control section | offset_signed_uv plus TOP's move from just before the autozero opens (clock 13.9) to the bench's own read of TOP (clock 21.5). A clipped gain stage (offset_uv 999) fails the run |
+| az_pedestal | the same run | TOP at clock 16.8 less TOP at clock 13.9, the step that the autozero release leaves on TOP |
+| hold_tau | comp_hold's circuit with its own control section | signed threshold drift referred to TOP and the integral of TOP's departure from its level after the release, for each of the two mirrored frames. The difference of the frames gives the leak time constant, tau = -(integral difference)/(drift difference), and takes out the part of the drift that keeps its sign |
+| hold_drift | the same run | the part of the drift common to both frames once the leak is taken out, ((drift 1 + drift 2) + (integral 1 + integral 2)/tau)/2, over the hold that the frames measure (139.7 clocks, 90.5 us at 1.544 MHz) |
 | comp_noise | none | written as 0 |
 | vcm, vr, noise_seed | environment | SIGNOFF_VCM, SIGNOFF_VR and the sample's seed (1 without mismatch) |
+
+The model counts TOP from its level just before the autozero opens, which is where convert8
+reads it for the residue. comp_offset is the stored threshold from that same level, so that
+the pedestal moves TOP's residue but not the decision, and nothing is counted twice. The bench's
+own offset_signed_uv is referred to TOP as it stands at the bench's read, after the releases,
+so the extraction adds TOP's move up to that read. The pedestal is read 2.8 clocks after the
+release, the instant from which comp_hold's frames count the drift. A scratch run of
+comp_offset's deck at tt_1v20_27 (schematic leaves, extracted arrays), with TOP printed at
+eighteen instants, shows why it is read there. TOP falls 8.7 uV at the autozero release, the
+acquisition capacitor's release on clock 15 kicks it a further 11 uV down through the
+preamplifier, and it is back at -3.3 uV by clock 16.8. From there it rises about 0.6 uV a clock
+with TOP at its autozero level, which is the constant drift. The leak of hold_tau goes toward
+TOP's level after the release, as the extraction measures it, and hold_drift runs from the
+release to the next autozero.
+
+ngspice's meas results carry seven significant digits, so TOP near 0.55 V is read to 0.1 uV,
+and az_pedestal and comp_offset come in steps of 0.1 uV.
 
 The bench bodies are read from benches/ at run time, so the model follows any change to buf_error,
 comp_offset or comp_hold. Each deck runs on one thread in its own folder with the kit's init file
@@ -48,6 +67,9 @@ extracted arrays):
 | comp_hold | 41 s | not run |
 | convert8 (model_agree, tt_1v20_27) | 1535 s | not run |
 
+The second model_agree runs took 53.7 s (tt_1v20_27) and 47.5 s (ff_1v32_m40) for comp_hold, and
+1497 s and 1565 s for convert8, run side by side on a machine loaded to all eight cores.
+
 The comp_hold and convert8 figures of model_agree are wall times of single-thread runs, with the
 machine shared by up to seven other ngspice runs.
 
@@ -57,8 +79,11 @@ runs of sign-off therefore cost about 40 core-minutes, within the one-minute bud
 
 ## What is left out
 
-- model_levels leaves out the hold leak (hold_tau 0). comp_hold costs 41 s a run, which would
-  more than double the bench over its 80 runs. The levels mode takes no comparator noise anyway.
+- model_levels leaves out the hold leak and the constant drift (hold_tau 0, hold_drift 0).
+  comp_hold costs 41 s a run, which would more than double the bench over its 80 runs. The
+  levels mode takes no comparator noise anyway. It takes az_pedestal from its comp_offset run,
+  because comp_offset is counted from TOP's level before the release and needs the pedestal
+  beside it.
 - The buffer is read at four codes of each sign, not all sixteen. The full buf_error took 50 to
   110 s a mismatch sample at ss_1v08_m40 (five samples timed, two at a time). The fit's worst
   residual at the four codes was 15 to 91 uV over the 80 samples, so the buffer's own
@@ -66,9 +91,10 @@ runs of sign-off therefore cost about 40 core-minutes, within the one-minute bud
 - comp_noise is 0 in both benches. The levels mode ignores it, and model_agree compares with a
   transistor transient that carries no noise. The comp_noise bench's figure (12.1 uV at
   ss_1v08_85 in the architecture's scratch run) is not read.
-- The part of the threshold drift that keeps its sign over both frames (about 43 uV at
-  ss_1v08_m40 without mismatch) has no place in the model, which only leaks toward the autozero
-  level. hold_tau carries the part that follows the residue.
+- The drift is split into a leak (hold_tau) and a constant rate (hold_drift), both from one
+  search, (5,6,-) and its mirror. Neither is linear in TOP's departure (section Which term is
+  short), so both fit that search's large residues better than the small residues of
+  segments 0 and 1.
 - Each deck draws its own mismatch. The step array in the buffer deck is therefore not the
   instance whose capacitors model_caps reads, and buf_gain carries the difference of two draws
   of the CY/CF ratios. The kit's MIM mismatch is 1% over the square root of the area in square
@@ -82,6 +108,8 @@ runs of sign-off therefore cost about 40 core-minutes, within the one-minute bud
 | model_levels | ss_1v08_m40 | 40 | common_offset_uv 8.0 to 28.6, nonmonotonic 0, level_error_steps 0.086 to 0.179 |
 | model_levels | ss_1v08_85 | 40 | common_offset_uv 25.6 to 47.0, nonmonotonic 0, level_error_steps 0.088 to 0.191 |
 | model_levels with the planted step_spare_on_bufo fault | ss_1v08_m40 | none | buf_gain 0.928, level_error_steps 1.16 |
+| model_levels with az_pedestal, mended comparator | ss_1v08_m40 | none | common_offset_uv 16.9, nonmonotonic 0, level_error_steps 0.102 (az_pedestal -8.9 uV, offset_signed_uv 8.05) |
+| model_levels with az_pedestal, mended comparator, a check of the extraction only | tt_1v20_27 | none | common_offset_uv 6.6, nonmonotonic 0, level_error_steps 0.124 (az_pedestal -3.3 uV, offset_signed_uv 1.26) |
 
 All model_levels figures come from the model on block parameters (schematic leaves, extracted
 arrays), from `signoff sim` runs of the bench. Over the 40 samples at ss_1v08_m40 the buffer
@@ -91,6 +119,9 @@ TOP-referred figure. The three model rows are met at both slow corners, with a m
 than three times on the common offset and more than two and a half times on the level error.
 The ss_1v08_m40 batch ran on the extraction before its last change (include files read in, one
 thread, stricter error checks), which leaves the decks and their figures as they were.
+
+The last two rows are from this branch, where comp_offset is counted from TOP's level before the
+release and the pedestal is taken beside it. The batches of 40 samples were not rerun.
 
 The planted fault ties the step array's spare unit to BUFO. It moves buf_gain from 0.9989 to
 0.928 and fails model_level_error, which its [[fault]] entry names. We ran it in a scratch clone
@@ -110,11 +141,18 @@ ss_1v08_m40 the smallest margin was 0.265 step, for (0,9,+), where the 17.6 uV c
 
 ## model_agree
 
-model_agree extracts every parameter above including hold_tau, runs convert8's deck on the whole
-IP at the same corner, and runs the model on convert8's eight inputs in codes mode. The figure is
-the worst residue difference in steps of the input's segment referred to TOP, that is
-2^(k+1) VR/8160 times the model's alpha, and each input's two residues and two octets are printed
-beside it. It was run once, at tt_1v20_27 without mismatch (schematic leaves, extracted arrays).
+model_agree extracts every parameter above including hold_tau and hold_drift, runs convert8's
+deck on the whole IP at the same corner, and runs the model on convert8's eight inputs in codes
+mode. The figure is the worst residue difference in steps of the input's segment referred to TOP,
+that is 2^(k+1) VR/8160 times the model's alpha, and each input's two residues and two octets are
+printed beside it. Every run below is without mismatch, with schematic leaves and extracted
+arrays. A step of segment 0 is about 40 uV at TOP (alpha 0.545 at tt_1v20_27, 0.474 at
+ff_1v32_m40), so a quarter step there is 10 uV.
+
+### First run, without the pedestal and the constant drift
+
+One run at tt_1v20_27, before az_pedestal and hold_drift were added, on the comparator before its
+release mend (the note Comparator, section Mending the releases).
 
 | input | octet, transistors | octet, model | residue, transistors (mV) | residue, model (mV) | error (steps) |
 |---|---|---|---|---|---|
@@ -127,15 +165,83 @@ beside it. It was run once, at tt_1v20_27 without mismatch (schematic leaves, ex
 | (6,15,+) | 144 | 144 | -1.1603 | -1.3071 | 0.057 |
 | (7,6,-) | 9 | 9 | -2.5344 | -2.4135 | 0.024 |
 
-residue_error_steps is 1.75 against 0.25, so model_agreement is missed. In segments 0 to 6 the
-transistors' residue sits 70 to 150 uV above the model's. Two parts of TOP's motion are missing
-from the model. The autozero release leaves a pedestal of 19 uV on TOP (a comp_offset run with
-its own control section at tt_1v20_27), which the model's threshold carries but its TOP does not.
-The larger part is the stored-threshold drift that keeps its sign in both of comp_hold's frames,
-about 100 uV at tt_1v20_27 (drifts of 66 and 141 uV), which a leak toward the autozero level
-cannot stand for. The same drift is why comp_hold misses its row. A model term for a constant
-charge rate on TOP, or a hold that meets its target, would close most of the gap. The two octets
-that differ are one step apart in segments 1 and 2, where the drift is more than a step.
+residue_error_steps was 1.75 against 0.25. In segments 0 to 6 the transistors' residue sat 70 to
+150 uV above the model's. The model had no term for the pedestal that the autozero release leaves
+on TOP (19 uV at tt_1v20_27 in a comp_offset run with its own control section at the time) nor for
+the part of comp_hold's drift that keeps its sign in both frames (about 100 uV at tt_1v20_27).
+
+### Second run, with az_pedestal and hold_drift
+
+`signoff sim signoff/measeg.toml model_agree` at tt_1v20_27 and at ff_1v32_m40, one core each,
+run side by side. The extraction gave:
+
+| parameter | tt_1v20_27 | ff_1v32_m40 |
+|---|---|---|
+| az_pedestal | -3.3 uV | -9.8 uV |
+| comp_offset, from TOP's level before the release | 0.96 uV | 0.70 uV |
+| offset_signed_uv of the bench | 1.26 uV | 4.70 uV |
+| hold_tau | 20.4 ms | 8.67 ms |
+| hold_drift | 1.14 V/s (94 uV from the release to the last strobe) | 2.37 V/s (195 uV) |
+| comp_hold's two frames, threshold drift | 64.1 and 139.4 uV | 122.9 and 295.3 uV |
+
+With the mended comparator the pedestal is small and negative, and the transistors' residues
+moved as well (25.4 against 45.2 uV for (0,9,+) at tt_1v20_27).
+
+| input | tt octet, transistors / model | tt residue, transistors / model (mV) | tt error (steps) | ff octet, transistors / model | ff residue, transistors / model (mV) | ff error (steps) |
+|---|---|---|---|---|---|---|
+| (0,9,+) | 247 / 247 | 0.02538 / 0.06542 | 0.999 | 249 / 251 | 0.02861 / 0.01778 | 0.311 |
+| (1,4,-) | 106 / 106 | 0.03581 / 0.05833 | 0.281 | 104 / 104 | 0.00138 / 0.02313 | 0.312 |
+| (2,13,+) | 210 / 211 | -0.01108 / 0.00817 | 0.120 | 211 / 211 | 0.09987 / 0.11492 | 0.108 |
+| (3,2,-) | 77 / 77 | -0.07843 / -0.05109 | 0.085 | 76 / 76 | 0.02872 / 0.06326 | 0.124 |
+| (4,11,+) | 180 / 180 | -0.25905 / -0.25271 | 0.010 | 180 / 180 | -0.09456 / -0.10859 | 0.025 |
+| (5,6,-) | 41 / 41 | -0.47646 / -0.45416 | 0.017 | 41 / 41 | -0.33031 / -0.29810 | 0.029 |
+| (6,15,+) | 144 / 144 | -1.18177 / -1.21742 | 0.014 | 144 / 144 | -0.63232 / -0.80256 | 0.076 |
+| (7,6,-) | 9 / 9 | -2.56183 / -2.32249 | 0.047 | 9 / 9 | -2.19612 / -2.05480 | 0.032 |
+
+residue_error_steps is 0.999 at tt_1v20_27 and 0.312 at ff_1v32_m40, so model_agreement is still
+missed at both. The two terms now overshoot. At tt_1v20_27 they add 90 uV to every residue, and
+the transistors needed 50 to 84 uV in segments 0, 1 and 3 to 5, and 50 uV for (0,9,+). Segments 2 to 7 agree
+within 0.13 step at both corners, and the miss sits in segments 0 and 1. One octet differs at each
+corner, by one step in segment 2 at tt_1v20_27 and by two steps in segment 0 at ff_1v32_m40.
+
+### Which term is short
+
+The constant drift is taken from one search, (5,6,-) and its mirror, whose residues are large. We
+ran comp_hold's circuit once more by hand with the bottom plates following the search of (0,9,+)
+and its mirror instead (v = 8, 12, 10 and 9 on CX1, scratch decks under build/, the same
+header and cells as the runs above, about 50 s each). With the same formulas it gives:
+
+| search | corner | threshold drift, two frames | hold_tau | hold_drift |
+|---|---|---|---|---|
+| (5,6,-) | tt_1v20_27 | 64.1, 139.4 uV | 20.4 ms | 1.14 V/s |
+| (0,9,+) | tt_1v20_27 | 70.9, 105.2 uV | 9.7 ms | 0.98 V/s |
+| (5,6,-) | ff_1v32_m40 | 122.9, 295.3 uV | 8.7 ms | 2.37 V/s |
+| (0,9,+) | ff_1v32_m40 | 134.6, 210.6 uV | 4.1 ms | 1.95 V/s |
+
+TOP itself moved 69.9 and 102.2 uV (tt_1v20_27) in the small search, within 3 uV of the threshold
+drift, so the drift sits on TOP and not on the gain stage's input. The part that follows the
+residue is about twice as strong, for its departure integral, in the small search as in the large
+one, and the common part is 14 to 18% smaller. Neither is linear in TOP's departure, which fits a
+drift that follows the preamplifier's output (saturated once the residue is a few millivolts)
+rather than TOP itself.
+
+We then scored the model again against the same transistor residues with other hold terms (the
+model alone under Icarus on each run's parameter file, no new transistor run).
+
+- With the small search's hold_tau and hold_drift, the worst error fell to 0.53 step at
+  tt_1v20_27 ((0,9,+), the model 21 uV high) and rose to 0.36 step at ff_1v32_m40 ((0,9,+), 12 uV
+  high).
+- With the small search's hold_drift alone, it was 0.68 and 0.70 step.
+- With the extracted hold_drift scaled by 0.6 to 1.0 in steps of 0.1, tt_1v20_27 met at 0.6 (0.19
+  step) and missed at the rest, and ff_1v32_m40 missed at every scale (0.31 to 1.44 step), with
+  (0,9,+) or (1,4,-) taking another code below 1.0.
+
+A scale that holds at only one corner is no model, so we kept the extracted terms. What is short is
+the form of the hold terms rather than their size. A leak that
+follows the preamplifier's output, with its own saturation, is the next step, together with a
+check of whether the first frame after reset, where (0,9,+) sits, drifts like the others.
+tt_1v20_27's (0,9,+) remains 21 uV high even with the terms of its own search, which that check
+would settle.
 
 ## Failures met
 
