@@ -238,10 +238,13 @@ model alone under Icarus on each run's parameter file, no new transistor run).
 
 A scale that holds at only one corner is no model, so we kept the extracted terms. What is short is
 the form of the hold terms rather than their size. A leak that
-follows the preamplifier's output, with its own saturation, is the next step, together with a
-check of whether the first frame after reset, where (0,9,+) sits, drifts like the others.
-tt_1v20_27's (0,9,+) remains 21 uV high even with the terms of its own search, which that check
-would settle.
+follows the preamplifier's output, with its own saturation, is the next step.
+
+tt_1v20_27's (0,9,+) remains 21 uV high even with the terms of its own search, and it is
+convert8's first frame after reset. In comp_hold's circuit the order does not matter. The same
+small search with its negative frame first gave the same drifts within 0.1 uV (tt_1v20_27, one
+more scratch run). Whether the whole IP's first frame drifts like the later ones has not been
+checked, and it would take a convert8 run with a frame put in front.
 
 ## Failures met
 
