@@ -237,7 +237,20 @@ model alone under Icarus on each run's parameter file, no new transistor run).
   (0,9,+) or (1,4,-) taking another code below 1.0.
 
 A scale that holds at only one corner is no model, so we kept the extracted terms. What is short is
-the form of the hold terms rather than their size. A leak that
+the form of the hold terms rather than their size.
+
+The small search also shows how far comp_hold's circuit can take the model. Its deck has the same
+bottom plates as convert8's (0,9,+) frame up to the last strobe (slot 10 tries v = 9 on CX1 in
+both), so we read TOP there against TOP just before the autozero opens, as convert8 does. At
+tt_1v20_27 it gives 37.2 uV, where the whole IP gave 25.4 uV and the model gives -19.5 uV without
+pedestal and hold terms, 46.5 uV with the small search's terms and 65.4 uV with the extracted ones.
+So the model with its own search's terms sits 9 uV above comp_hold's circuit, and comp_hold's
+circuit sits 12 uV above the whole IP. The mean of the two mirrored frames at the last strobe, where
+the residues cancel, puts about 4 uV of the 9 uV in the common part and 5 uV in the part that
+follows the residue. About 2 uV of the first comes from the model running hold_drift from the
+release, while the pedestal already holds the first 2.8 clocks. The 12 uV alone is 0.3 step of segment 0, so no extraction
+from comp_hold's circuit can meet the row for (0,9,+) at tt_1v20_27. We did not run model_agree a
+third time for that reason. A leak that
 follows the preamplifier's output, with its own saturation, is the next step.
 
 tt_1v20_27's (0,9,+) remains 21 uV high even with the terms of its own search, and it is
