@@ -274,7 +274,8 @@ proc model::offset_parameters {log} {
 
 # HOLD
 # Each frame of the hold bench prints the signed drift of the threshold
-# referred to TOP and the integral of TOP's departure from its autozero level.
+# referred to TOP and the integral of TOP's departure from its level just after
+# the release (clock 48.8).
 # A leak toward that level moves the threshold by minus the integral over the
 # time constant. The difference of the two mirrored frames takes out a drift
 # that keeps its sign, which a leak cannot stand for.
