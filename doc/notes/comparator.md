@@ -191,9 +191,12 @@ and 259.5). SD's gate sits at the supply over G through the hold, yet the larger
 points, and only the smaller frame at ff 85 C rises. We have not separated SD's part from the
 narrower MTP's. comp_hold was not rerun at the other points.
 
-make mc (doc/mc.md) ran comp_step over 40 samples at each slow corner on the first cut, and it has
-not been rerun since the mend. Two samples at ss_1v08_m40 gave
-no figure. Sample 14 stopped with a time step too small at 15 us, at the bias input, and in sample 37
-the second pass lost the bottom-plate edges that its measures time. Both are counted as failures in the
-table. Neither has been analysed or fixed. The other 78 samples resolve within 1.25 us (ss_1v08_m40) and
-1.9 us (ss_1v08_85).
+make mc (doc/mc.md) on the first cut left two comp_step samples at ss_1v08_m40 without a figure (sample 14
+stopped with a time step too small at 15 us, at the bias input, and sample 37 lost the bottom-plate edges
+that its measures time), and the other 78 resolved within 1.25 us (ss_1v08_m40) and 1.9 us (ss_1v08_85).
+
+make mc rerun after the mend (JOBS=3) gives comp_step within 1.4 us at ss_1v08_m40 and 1.55 us at
+ss_1v08_85, and comp_offset within 11.4 and 5.7 uV. One sample has no figure. In sample 2 at ss_1v08_m40
+the third pass found no bottom-plate edge of polarity B, because the secant search of the second pass
+moved polarity B's offset so far that the step no longer crosses the level that times it. It counts as a
+failure in the table. The search has no bound on its step yet, and this case has not been fixed.
