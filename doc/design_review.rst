@@ -55,7 +55,7 @@ Plan review
      - serious
      - The targets (3 mV, 50 uV) carry the codes row.
      - convert8 at four corners, and make levels, which prints each convert8 input's margin on the model
-       (0.30 step at least at ss_1v08_m40, (0,9,+)).
+       (0.27 step at least at ss_1v08_m40, (0,9,+)).
    * - 7
      - No CPU budget for sign-off.
      - risk

@@ -82,55 +82,66 @@ the list of open items, signoff/pending, which CI prints at the end.
 
 ## Results
 
-The arrays are drawn and extracted, and every other block is simulated from its schematic. The figures
-come from the whole `signoff run` of `.ci/run` on a clean clone (see the note CPU time of the whole-IP
-benches, Whole run), and margin is the distance to the limit at the worst corner. Rows on the list of
-open items are marked open. The model and logic-flow rows wait for their parts.
+The arrays are drawn and extracted, every other block is simulated from its schematic, and the model
+rows come from the real-number model on parameters taken from block simulations at the same corner and
+sample. The figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit cd5fac4,
+which ended in SIGNOFF OPEN for measeg (22 of 26 spec items passed, every failure on the list of open
+items). Margin is the distance to the limit at the worst corner, and rows on the list of open items are
+marked open.
 
 | figure (row) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit | worst margin |
 |---|---|---|---|---|---|---|
 | convert8.upper_code_errors (codes_upper) | 0 | 0 | 0 | 1 (open) | 0 codes | misses by 1 at ff_1v32_m40 |
-| convert8.lower_step_error (codes_lower) | 1 | 1 | 1 | 4 (open) | 3 steps | 2 steps, misses by 1 at ff_1v32_m40 |
+| convert8.lower_step_error (codes_lower) | 1 | 0 | 1 | 3 | 3 steps | 0 steps at ff_1v32_m40 |
 | convert8.idd_ua (supply_current) | 270 |  |  |  | 420 uA at tt | 150 uA |
 | edges6.wrong_codes (codes_major_edges) | 0 |  |  |  | 0 codes at tt | met |
-| comp_step.t_resolve_us (comp_resolve) | 1.2 | 1.15 | 1.45 | 0.8 | 2.0 us | 0.55 us |
-| comp_noise.vn_in_uv (comp_noise) |  |  | 12.6 |  | 16 uV at ss_1v08_85 | 3.4 uV |
+| comp_step.t_resolve_us (comp_resolve) | 1.05 | 1.3 | 1.45 | 0.7 | 2.0 us | 0.55 us |
+| comp_noise.vn_in_uv (comp_noise) |  |  | 12.5 |  | 16 uV at ss_1v08_85 | 3.5 uV |
 | buf_error.err_mv, worst of 40 samples (buf_error) |  | 2.07 | 2.31 |  | 6 mV | 3.7 mV |
 | buf_loop.pm_deg (buf_stability) | 80.2 | 77.7 | 80.5 | 78.6 | 60 deg | 17.7 deg |
-| az_loop.pm_deg (az_stability) | 86.7 | 94.4 | 81.3 | 89.6 | 60 deg | 21.3 deg |
+| az_loop.pm_deg (az_stability) | 86.5 | 93.2 | 80.2 | 89.5 | 60 deg | 20.2 deg |
 | gs_loop.pm_deg (gs_stability) | 88.8 | 79.5 | 86.3 | 89.1 | 60 deg | 19.5 deg |
+| model_levels.common_offset_uv, worst of 40 samples (model_common_offset, model) |  | 23.2 | 12.5 |  | 150 uV | 127 uV |
+| model_levels.nonmonotonic, 40 samples (model_monotonic, model) |  | 0 | 0 |  | 0 levels | met |
+| model_levels.level_error_steps, worst of 40 samples (model_level_error, model) |  | 0.178 | 0.191 |  | 0.5 step | 0.31 step |
+| model_agree.residue_error_steps (model_agreement, model against extracted) | 0.999 (open) | 0.245 | 0.187 | 0.312 (open) | 0.25 step | misses by 0.75 step at tt_1v20_27 |
+| logic_tb.failures (logic_bench) | 0 |  |  |  | 0 checks | met |
 | logic_reset.unknown_outputs (logic_reset) | 0 |  |  |  | 0 bits | met |
-| slew1.aperture_ns (sampling_instant, project) | 152 | 261 | 192 | 163 | within 648 ns | 387 ns |
-| comp_offset.offset_uv, worst of 40 samples (project) |  | 15.9 | 30.2 |  | 150 uV | 120 uV |
+| logic_flow.setup_slack_ns (logic_setup_slack) | 322.3 |  |  |  | 0 ns | 322.3 ns, slow and fast Liberty |
+| logic_flow.hold_slack_ns (logic_hold_slack) | 0.109 |  |  |  | 0 ns | 0.109 ns, slow and fast Liberty |
+| logic_flow.violations (logic_route) | 0 |  |  |  | 0 | met |
+| slew1.aperture_ns (sampling_instant, project) | 152 | 260 | 192 | 152 | within 648 ns | 388 ns |
+| comp_offset.offset_uv, worst of 40 samples (project) |  | 11.4 | 5.7 |  | 150 uV | 139 uV |
 | buf_error.settle_us (buf_settle, project) | 0.76 | 1.30 | 1.11 | 0.47 | 2 us | 0.70 us |
-| comp_hold.drift_uv (comp_hold_corners, project) | 141 (open) | 50.4 (open) | 64.2 (open) | 300 (open) | 50 uV | misses by 250 uV |
+| comp_hold.drift_uv (comp_hold_corners, project) | 139 (open) | 49.7 | 56.8 (open) | 295 (open) | 50 uV | misses by 245 uV |
+
+The logic rows come from command benches that no analog corner bears on. The flow times its own slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
 
 On the fast corner moved to 85 C (project rows), convert8 gives 0 wrong upper codes and a lower step
-error of 2 at both 1.08 V and 1.32 V (met, 1 step of margin), and comp_hold reads 261 and 298 uV; at
--40 C and 1.08 V comp_hold reads 282 uV (all open). The 16 kHz stretch meets both code rows at the two
-slow corners (0 codes, 1 step). The stretch noise row reads 12.6 uV against 10 uV and gates nothing.
+error of 1 at both 1.08 V and 1.32 V (met, 2 steps of margin), and comp_hold reads 249 and 265 uV; at
+-40 C it reads 281 uV at 1.08 V and 295 uV at 1.32 V (all open). The 16 kHz stretch meets both code
+rows at the two slow corners (0 codes, 0 steps). The stretch noise row reads 12.5 uV against 10 uV and
+gates nothing.
 
 Each drawn array has its own configuration. Both pass DRC, LVS and their ratio row at the four corners
-on the extraction: the worst level error that the segment array's ratios cause is 15.5% of a half
-step at ff_1v32_m40 (limit 25%, project row), and the step array's 0.82%.
+on the extraction.
 
-The figures in the table come from the `.ci/run` of commit b5ca685 on a clean clone, which ended in
-SIGNOFF OPEN for measeg (14 of 26 spec items passed, every failure on the list of open items) and
-SIGNOFF PASS for seg_caps and step_caps. Devices are simulated from their schematics and both
-capacitor arrays from their extraction. The sweep, mismatch and crossing records were made from the
-same design by the make targets above.
+SEGCAPS
 
-Every input of the conversion sweep (doc/convert_sweep.md, 18 inputs at tt_1v20_27 and ss_1v08_m40)
-gives a code, with no operating-point failure. Segments 3 to 7 code ideally, and segments 0 to 2 lie
-within three steps, all on the same side, which is the comparator's remaining threshold drift. The
-mismatch runs of make mc are in doc/mc.md: buf_error at most 2.31 mV and comp_offset at most 30 uV over
-40 samples at both slow corners, comp_step at most 1.9 us, with two of the 80 comp_step samples at
-ss_1v08_m40 failing to simulate (a time step too small in one, a lost edge in the other). The crossing
-runs are in doc/crossings.md: comp_step misses on the fast corner at 85 C and 1.08 V, and every other
-short bench holds there.
+The sweep, mismatch and crossing records were made by the make targets above. Every input of the
+conversion sweep (doc/convert_sweep.md, 18 inputs at tt_1v20_27 and ss_1v08_m40) gives a code, with no
+operating-point failure; that sweep predates the comparator's release-offset mend. The mismatch runs of
+make mc are in doc/mc.md: buf_error at most 2.31 mV, comp_offset at most 11.4 uV and comp_step at most
+1.55 us over 40 samples at both slow corners, with one of the 80 comp_step samples left without a figure
+by its own secant search. Every short bench holds at the three crossings of doc/crossings.md. The
+decision levels on the model are printed by make levels, and doc/snr.md holds the SNR of a 0.2 V tone
+on the model. The datasheet is doc/datasheet.md.
 
 What stays open is the comparator's stored threshold. Gate tunnelling in its input pair moves TOP by
-up to 301 uV over a frame on the fast corner, so comp_hold is unmet and convert8 misses at ff_1v32_m40.
-An input of source followers on TOP and on a twin capacitor holds the threshold within 35 uV at every
-point, but at Ct near 70 pF it misses the noise row. The notes Comparator threshold hold and Codes at the
-outer corners give every attempt.
+up to 295 uV over a frame on the fast corner, so comp_hold is unmet and convert8 misses one code at
+ff_1v32_m40. An input of source followers on TOP and on a twin capacitor holds the threshold within
+35 uV at every point, but at Ct near 70 pF it misses the noise row. The notes Comparator threshold hold
+and Codes at the outer corners give every attempt. The same drift keeps the model from agreeing with
+the transistors in segments 0 and 1 at tt_1v20_27 and ff_1v32_m40, because it does not follow the
+residue linearly (note Model parameters from block simulations, with three recorded attempts).

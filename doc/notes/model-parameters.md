@@ -259,6 +259,22 @@ small search with its negative frame first gave the same drifts within 0.1 uV (t
 more scratch run). Whether the whole IP's first frame drifts like the later ones has not been
 checked, and it would take a convert8 run with a frame put in front.
 
+### Attempts and the sign-off run
+
+The row has had three recorded attempts:
+
+1. The model without a pedestal or a constant drift (first run above): 1.75 steps at tt_1v20_27.
+2. az_pedestal and hold_drift taken from comp_offset's and comp_hold's circuits (second run above):
+   0.999 steps at tt_1v20_27 and 0.312 at ff_1v32_m40.
+3. The hold terms taken from comp_hold's circuit driven through the (0,9,+) search instead, scored on
+   the model against the same transistor residues (scratch runs, section Which term is short): 0.53
+   at tt_1v20_27 and 0.36 at ff_1v32_m40, and no scale of hold_drift met both corners.
+
+The whole `signoff run` of `.ci/run` on a clean clone of commit cd5fac4 ran model_agree at all four
+corners on attempt 2: 0.999 at tt_1v20_27, 0.245 at ss_1v08_m40, 0.187 at ss_1v08_85 and 0.312 at
+ff_1v32_m40. The row stays open with 0.999 as its worst figure. It needs a hold term that follows the
+preamplifier output with its saturation, or a comparator hold near its 50 uV target.
+
 ## Failures met
 
 - The AC deck first failed with "indexing a scalar". One AC point gives scalars, and the AC
