@@ -58,7 +58,7 @@ anything runs.
 extraction. `make test` runs the tcltest cases of the measurement code, the sequencer's self-checking
 bench in Icarus, and then `signoff run` on every configuration in signoff/: measeg.toml for the rows of
 the specification, and seg_caps.toml and step_caps.toml for the drawn arrays (DRC, LVS and the ratios of
-the extraction). The whole-IP benches make that run take about 40 minutes on eight cores.
+the extraction). The whole-IP benches, the model benches and the planted faults make that run take about 90 minutes on eight cores (note CPU time of the whole-IP benches).
 
 Longer runs are make targets of their own. Each writes its table into doc/, failures included, and JOBS
 sets the cores it takes (two by default).
@@ -127,7 +127,9 @@ gates nothing.
 Each drawn array has its own configuration. Both pass DRC, LVS and their ratio row at the four corners
 on the extraction.
 
-SEGCAPS
+The worst level error that the segment array's ratios cause is 15.5% of a half step at ff_1v32_m40
+(limit 25%, project row), and the step array's 0.82%. Both configurations ended in SIGNOFF PASS in
+the same run, and the planted faults of measeg (five) were all caught.
 
 The sweep, mismatch and crossing records were made by the make targets above. Every input of the
 conversion sweep (doc/convert_sweep.md, 18 inputs at tt_1v20_27 and ss_1v08_m40) gives a code, with no

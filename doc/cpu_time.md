@@ -43,20 +43,22 @@ The convert8 and edges6 benches set `minutes` to 40 and 30, slew1 to 15.
 
 ## Whole run
 
-With the larger unit and both arrays extracted, `.ci/run` on a clean clone of commit b5ca685, with an
-empty HOME and eight cores, took 2624 s (44 minutes; 268 core-minutes of user time) and ended in
-SIGNOFF OPEN for measeg and SIGNOFF PASS for both arrays. The spec check took 2537 s of that and the
-three planted faults of measeg 52 s. The whole-IP benches, from ngspice's own analysis time in that
-run's folders (one thread a run, with up to seven other runs beside it):
+With the model, the logic bench and the sequencer's flow added, `.ci/run` on a clean clone of commit
+cd5fac4, with an empty HOME and eight cores, spent 3349 s (56 minutes) on the spec check of measeg, which
+ended in SIGNOFF OPEN (22 of 26 items passed, every failure on the list of open items). The whole-IP
+benches, from ngspice's own analysis time in that run's folders (one thread a run, with up to seven other
+runs beside it):
 
 | bench | runs | ngspice seconds in all | longest run |
 |---|---|---|---|
-| convert8 | 8 | 9566 | 1343 |
-| edges6 | 1 | 1007 | 1007 |
-| slew1 | 4 | 1185 | 301 |
+| convert8 | 8 | 9102 | 1259 |
+| convert8 inside model_agree | 4 | 4507 | 1161 |
+| edges6 | 1 | 922 | 922 |
+| slew1 | 4 | 1155 | 295 |
 
-A frame now costs about 2.5 to 2.8 core-minutes, a little more than the first circuit's 2.2, since
-the extracted arrays and the parallel switch leaves add nodes. The block benches (80 buf_error and 80
-comp_offset samples, comp_hold at eight points, comp_step, the loops and the noise estimate) run from
-.control sections, which print no analysis time, and fit beside the convert8 runs. convert8 at a slow
-corner, about 22 minutes, sets the floor of the whole run.
+The block benches, the 80 model_levels runs (about 30 s each) and the logic benches fit beside the
+whole-IP runs. The planted faults then run one at a time, and the model fault (step_spare_on_bufo)
+reruns model_level_error over its 40 samples at both slow corners, about 40 minutes on one core, which
+makes the fault stage the longest part of the run after the spec check. The fault stage took 2000 s for the five faults, and the whole `.ci/run`
+took about 91 minutes, well above the plan's 40. A cheaper aim for the model fault would bring it back
+near an hour.
