@@ -57,8 +57,12 @@ runs beside it):
 | slew1 | 4 | 1155 | 295 |
 
 The block benches, the 80 model_levels runs (about 30 s each) and the logic benches fit beside the
-whole-IP runs. The planted faults then run one at a time, and the model fault (step_spare_on_bufo)
-reruns model_level_error over its 40 samples at both slow corners, about 40 minutes on one core, which
-makes the fault stage the longest part of the run after the spec check. The fault stage took 2000 s for the five faults, and the whole `.ci/run`
-took about 91 minutes, well above the plan's 40. A cheaper aim for the model fault would bring it back
-near an hour.
+whole-IP runs. signoff runs the planted faults side by side with the cores shared out among them, one
+core each for five faults. The model fault of that run (step_spare_on_bufo, the step array's spare unit
+on BUFO) reran model_level_error over its 40 samples at both slow corners on its one core, so the fault
+stage took 2000 s and the whole `.ci/run` about 91 minutes, well above the plan's 40.
+
+That fault was therefore replaced by az_pmos_half_wide (the autozero switch's PMOS half on TOP drawn
+50u instead of 5u), which moves comp_offset, the model's common offset, and fails the comp_offset row.
+A scratch run at ss_1v08_m40 without mismatch gave offset_signed_uv -700.6 uV and offset_uv 999 (a
+clipped gain stage) against 150 uV. Its 80 comp_offset runs take about 5 s each.

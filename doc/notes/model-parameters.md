@@ -107,7 +107,7 @@ runs of sign-off therefore cost about 40 core-minutes, within the one-minute bud
 | model_levels | ss_1v08_m40 | none | common_offset_uv 17.6, nonmonotonic 0, level_error_steps 0.102 |
 | model_levels | ss_1v08_m40 | 40 | common_offset_uv 8.0 to 28.6, nonmonotonic 0, level_error_steps 0.086 to 0.179 |
 | model_levels | ss_1v08_85 | 40 | common_offset_uv 25.6 to 47.0, nonmonotonic 0, level_error_steps 0.088 to 0.191 |
-| model_levels with the planted step_spare_on_bufo fault | ss_1v08_m40 | none | buf_gain 0.928, level_error_steps 1.16 |
+| model_levels with the step_spare_on_bufo fault (a planted fault until its 40-sample rerun proved too slow for CI, note CPU time of the whole-IP benches) | ss_1v08_m40 | none | buf_gain 0.928, level_error_steps 1.16 |
 | model_levels with az_pedestal, mended comparator | ss_1v08_m40 | none | common_offset_uv 16.9, nonmonotonic 0, level_error_steps 0.102 (az_pedestal -8.9 uV, offset_signed_uv 8.05) |
 | model_levels with az_pedestal, mended comparator, a check of the extraction only | tt_1v20_27 | none | common_offset_uv 6.6, nonmonotonic 0, level_error_steps 0.124 (az_pedestal -3.3 uV, offset_signed_uv 1.26) |
 
@@ -123,10 +123,11 @@ thread, stricter error checks), which leaves the decks and their figures as they
 The last two rows are from this branch, where comp_offset is counted from TOP's level before the
 release and the pedestal is taken beside it. The batches of 40 samples were not rerun.
 
-The planted fault ties the step array's spare unit to BUFO. It moves buf_gain from 0.9989 to
-0.928 and fails model_level_error, which its [[fault]] entry names. We ran it in a scratch clone
-with the patch applied, at ss_1v08_m40 without mismatch (31 s of CPU). In sign-off the fault
-reruns that row's 40 samples at both slow corners, about 40 core-minutes.
+A first planted fault tied the step array's spare unit to BUFO. It moved buf_gain from 0.9989 to
+0.928 and failed model_level_error (1.16 steps in a scratch clone at ss_1v08_m40 without mismatch,
+31 s of CPU). In sign-off it reran that row's 40 samples at both slow corners on one core, about
+33 minutes, so it was replaced by az_pmos_half_wide, which moves comp_offset instead and fails the
+comp_offset row (note CPU time of the whole-IP benches).
 
 ## make levels
 
