@@ -33,9 +33,9 @@ build/rtl/measeg_seq_cosim: rtl/measeg_seq.sv rtl/measeg_seq_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # MODEL
-$(MODEL_RUN): rtl/measeg_seq.sv rtl/measeg_model.sv benches/model_run.sv
+$(MODEL_RUN): rtl/measeg_seq.sv rtl/measeg_model.sv benches/model_run.sv benches/seq_model.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -s model_run -o $@ $^
+	iverilog -g2012 -I benches -s model_run -o $@ $(filter %.sv,$^)
 
 # USER TARGETS
 convert:

@@ -11,7 +11,7 @@ case $work in
     *) echo "logic_tb: the build folder must be under build/, not $work" >&2; exit 2 ;;
 esac
 
-for file in "$rtl" rtl/measeg_model.sv benches/logic_tb.sv "$params"; do
+for file in "$rtl" rtl/measeg_model.sv benches/logic_tb.sv benches/seq_model.svh "$params"; do
     if [ ! -f "$file" ]; then
         echo "logic_tb: missing $file" >&2
         exit 2
@@ -21,7 +21,7 @@ done
 mkdir -p "$work"
 rm -f "$work/logic_tb.vvp" "$work/run.log"
 
-if ! iverilog -g2012 -s logic_tb -o "$work/logic_tb.vvp" \
+if ! iverilog -g2012 -I benches -s logic_tb -o "$work/logic_tb.vvp" \
         "$rtl" rtl/measeg_model.sv benches/logic_tb.sv 2> "$work/build.log"; then
     cat "$work/build.log" >&2
     echo "logic_tb: the build failed" >&2

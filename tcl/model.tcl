@@ -446,7 +446,7 @@ proc model::harness {dir mode parameters_path out {arguments {}}} {
                 error "no file at $file"
             }
         }
-        if {[catch {exec iverilog -g2012 -s model_run -o $binary {*}$sources} message]} {
+        if {[catch {exec iverilog -g2012 -I [file join $root benches] -s model_run -o $binary {*}$sources} message]} {
             error "iverilog: $message"
         }
     }
