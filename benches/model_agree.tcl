@@ -6,10 +6,7 @@ source [file join $root tcl model.tcl]
 source [file join $root tcl codes.tcl]
 
 proc main {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not a folder"
-    }
-    set dir $::env(SIGNOFF_DIR)
+    set dir [model::run_folder]
 
     # PARAMETERS
     set extraction [model::extract $dir 1]

@@ -8,10 +8,7 @@ source [file join $root tcl model.tcl]
 source [file join $root tcl levels.tcl]
 
 proc main {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not a folder"
-    }
-    set dir $::env(SIGNOFF_DIR)
+    set dir [model::run_folder]
 
     set extraction [model::extract $dir]
     set parameters [dict get $extraction parameters]

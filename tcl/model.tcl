@@ -22,6 +22,14 @@ namespace eval model {
 # A bench's circuit under the corner's header and cells. Its own .control
 # section is kept, or replaced by the one given. Lines in extra go at the end
 # of the section that is kept.
+# Run folder that signoff gives a command bench
+proc model::run_folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not a folder"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
 proc model::deck {bench header netlist {control {}} {extra {}}} {
     variable root
     set path [file join $root benches $bench.sp]
