@@ -26,9 +26,9 @@ least-squares fit of the tone takes out the coder's small gain (+0.27%) and give
 same coder. doc/snr.md therefore prints both measures for the model and for the ideal coder, and the
 tcltest cases in tests/snr.test check both.
 
-## Residues of the first transistor case
+## Residues of the recorded convert8 log
 
-tests/cases/convert8.log, a recorded convert8 log kept as a test input of the measurement code, has
-positive-input residues of the opposite sign to both the model and a current convert8 run. It comes
-from an earlier circuit and is only read by the tcltest cases of the log parser, which do not judge
-the residues' sign, so it was left as it is.
+tests/cases/convert8.log, a convert8 log kept as a test input of the log reader in tests/codes.test,
+has positive-input residues of the opposite sign to both the model and a convert8 run of the current
+circuit. Its origin is not recorded. Those tests check parsing and the failure of missing or garbled
+figures, not the residues' values, so the file was left as it is.
