@@ -3,7 +3,8 @@
 Measeg is a mu-255 companding PCM encoder for one voice channel, for a telephone line-card chip in IHP
 SG13G2. It samples at 8 kHz from a 1.544 MHz clock and puts out the G.711 mu-law octet of each sample in
 parallel and as a serial word. It runs from the 1.2 V core (1.08 to 1.32 V, -40 to 85 C) on sg13_lv
-devices and cap_cmim capacitors, and draws about 270 uA at the typical corner.
+devices and cap_cmim capacitors, and draws 270 uA at the typical corner (convert8 at tt_1v20_27 with the
+extracted arrays, in the clean-clone sign-off run of commit cd5fac4).
 
 The encoder works by charge redistribution over two capacitor arrays. A 255-unit binary segment array on
 the comparator's input TOP places the sample in one of eight segments, and a 16-unit step array then
@@ -117,17 +118,19 @@ The drawn arrays, segment array (left) and step array (right), with their dummy 
 
 ## Limitations
 
-- The comparator's stored threshold drifts while TOP holds, by about 140 uV over a frame at the typical
-  corner and up to 300 uV on the fast corner, mostly from gate tunnelling in the preamplifier's input
+- The comparator's stored threshold drifts while TOP holds, by 139 uV over a frame at the typical
+  corner and up to 295 uV on the fast corner (comp_hold, schematic, run of cd5fac4), mostly from gate tunnelling in the preamplifier's input
   pair. The project's 50 uV hold target is not met, and on the fast corner at -40 C one of the eight
   test inputs codes one step low. The notes Comparator threshold hold and Codes at the outer corners
   give every attempt.
 - With the preamplifier active, the input pair's gate-drain capacitance times its gain puts about
   60 pF more on TOP, so a small residue reaches TOP at about 0.55 of its size rather than the 0.96 that
-  a large step sees. The common offset referred to the input is therefore about twice the comparator's
+  a large step sees (model_caps inside make levels at ss_1v08_m40, and comp_step at tt_1v20_27, both with
+  the extracted arrays). The common offset referred to the input is therefore about twice the comparator's
   own offset at TOP (note Model parameters from block simulations).
-- The model agrees with the transistors within a quarter step in segments 3 to 7 but not in
-  segments 0 to 2, where the drift above is a large part of a step.
+- The model agrees with the transistors within a quarter step in segments 2 to 7 but not in
+  segments 0 and 1 at tt_1v20_27 and ff_1v32_m40, where the drift above is a large part of a step
+  (model_agree in the run of cd5fac4, model against extracted).
 - The sequencer's routed block meets timing and routing checks but is not metal-filled, so the kit's
   density rules are met only at chip level.
 - Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
