@@ -58,7 +58,7 @@ anything runs.
 extraction. `make test` runs the tcltest cases of the measurement code, the sequencer's self-checking
 bench in Icarus, and then `signoff run` on every configuration in signoff/: measeg.toml for the rows of
 the specification, and seg_caps.toml and step_caps.toml for the drawn arrays (DRC, LVS and the ratios of
-the extraction). The whole-IP benches, the model benches and the planted faults make that run take about 90 minutes on eight cores (note CPU time of the whole-IP benches).
+the extraction). The whole-IP benches, the model benches and the planted faults make that run take about an hour on eight cores (note CPU time of the whole-IP benches).
 
 Longer runs are make targets of their own. Each writes its table into doc/, failures included, and JOBS
 sets the cores it takes (two by default).

@@ -66,3 +66,7 @@ That fault was therefore replaced by az_pmos_half_wide (the autozero switch's PM
 50u instead of 5u), which moves comp_offset, the model's common offset, and fails the comp_offset row.
 A scratch run at ss_1v08_m40 without mismatch gave offset_signed_uv -700.6 uV and offset_uv 999 (a
 clipped gain stage) against 150 uV. Its 80 comp_offset runs take about 5 s each.
+
+With that fault, `.ci/run` on a clean clone of commit 0b2a334 spent 3436 s on the spec check and 293 s
+on the five faults, about 65 minutes in all, and exited 0 (measeg SIGNOFF OPEN, 22 of 26 items, every
+failure on the list of open items; seg_caps and step_caps SIGNOFF PASS).
