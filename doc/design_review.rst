@@ -200,6 +200,12 @@ fresh reviewer worked cases through the change.
      - serious
      - The change was withdrawn, and the make stays on clock 1 of every decision slot.
      - None needed while the change stays withdrawn. tests/seq_tb.sv checks the make clock.
+   * - 23
+     - The documents gave comparator noise, offset and resolve at TOP or from its autozero level, and
+       comp_hold's drift as a bound.
+     - degrades
+     - Each figure names where it is referred and its conditions.
+     - None; documents only.
 
 Minor, fixed in the plan: BUFO into 35 pF through a single switch leaf reaches 0.1% only after about
 1.7 us, so the VIN, VCM and BUFO switches of CX64 and CX128 are three and four leaves in parallel

@@ -95,8 +95,8 @@ marked open.
 | convert8.lower_step_error (codes_lower) | 1 | 0 | 1 | 3 | 3 steps | 0 steps at ff_1v32_m40 |
 | convert8.idd_ua (supply_current) | 270 |  |  |  | 420 uA at tt | 150 uA |
 | edges6.wrong_codes (codes_major_edges) | 0 |  |  |  | 0 codes at tt | met |
-| comp_step.t_resolve_us (comp_resolve) | 1.05 | 1.3 | 1.45 | 0.7 | 2.0 us | 0.55 us |
-| comp_noise.vn_in_uv (comp_noise) |  |  | 12.5 |  | 16 uV at ss_1v08_85 | 3.5 uV |
+| comp_step.t_resolve_us (comp_resolve), 37 uV at TOP beyond its autozero level after a 0.3 V step held 2 us | 1.05 | 1.3 | 1.45 | 0.7 | 2.0 us | 0.55 us under these conditions, smaller in a conversion (below) |
+| comp_noise.vn_in_uv (comp_noise), referred to TOP |  |  | 12.5 |  | 16 uV at ss_1v08_85 | smaller at the bottom plates, where the compare-phase and gain-stage parts are larger by 1/alpha (below) |
 | buf_error.err_mv, worst of 40 samples (buf_error) |  | 2.07 | 2.31 |  | 6 mV | 3.7 mV |
 | buf_loop.pm_deg (buf_stability) | 80.2 | 77.7 | 80.5 | 78.6 | 60 deg | 17.7 deg |
 | az_loop.pm_deg (az_stability) | 86.5 | 93.2 | 80.2 | 89.5 | 60 deg | 20.2 deg |
@@ -111,9 +111,22 @@ marked open.
 | logic_flow.hold_slack_ns (logic_hold_slack) | 0.109 |  |  |  | 0 ns | 0.109 ns, slow and fast Liberty |
 | logic_flow.violations (logic_route) | 0 |  |  |  | 0 | met |
 | slew1.aperture_ns (sampling_instant, project) | 152 | 260 | 192 | 152 | within 648 ns | 388 ns |
-| comp_offset.offset_uv, worst of 40 samples (project) |  | 11.4 | 5.7 |  | 150 uV | 139 uV |
+| comp_offset.offset_uv at TOP, worst of 40 samples (project) |  | 11.4 | 5.7 |  | 150 uV | 139 uV |
 | buf_error.settle_us (buf_settle, project) | 0.76 | 1.30 | 1.11 | 0.47 | 2 us | 0.70 us |
 | comp_hold.drift_uv (comp_hold_corners, project) | 139 (open) | 49.7 | 56.8 (open) | 295 (open) | 50 uV | misses by 245 uV |
+
+Three comparator figures are read at TOP. While the preamplifier is active, its Miller capacitance
+lets TOP follow a small step of the bottom plates, where the decision levels are counted, by only a
+fraction alpha of it (about 0.55, datasheet Limitations). comp_noise refers its compare-phase and
+gain-stage parts to TOP, so at the bottom plates those two parts are larger by 1/alpha and the noise
+margin is smaller than 16 minus 12.5 uV. The offset at the input is about twice comp_offset's.
+
+comp_step counts its 37 uV overdrive at TOP from the autozero level, on the side that the 0.3 V step
+crosses, after the step was held 2 us. In a conversion, 37 uV at the bottom plates after a step held
+for a whole slot is resolved more slowly, so the margin is smaller than the 0.55 us shown. The
+overdrive is counted from the comparator's threshold after the step, on the side that crosses it: a
+37 uV residue on the step's own side, counted from the autozero level, is decided wrongly at most
+corners, because the step moves the stored threshold (last paragraph).
 
 The logic rows come from command benches that no analog corner bears on. The flow times its own slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
@@ -121,8 +134,8 @@ The logic rows come from command benches that no analog corner bears on. The flo
 On the fast corner moved to 85 C (project rows), convert8 gives 0 wrong upper codes and a lower step
 error of 1 at both 1.08 V and 1.32 V (met, 2 steps of margin), and comp_hold reads 249 and 265 uV; at
 -40 C it reads 281 uV at 1.08 V and 295 uV at 1.32 V (all open). The 16 kHz stretch meets both code
-rows at the two slow corners (0 codes, 0 steps). The stretch noise row reads 12.5 uV against 10 uV and
-gates nothing.
+rows at the two slow corners (0 codes, 0 steps). The stretch noise row reads 12.5 uV at TOP, more
+at the bottom plates, against 10 uV and gates nothing.
 
 Each drawn array has its own configuration. Both pass DRC, LVS and their ratio row at the four corners
 on the extraction.
@@ -134,16 +147,17 @@ the same run, and the planted faults of measeg (five) were all caught.
 The sweep, mismatch and crossing records were made by the make targets above. Every input of the
 conversion sweep (doc/convert_sweep.md, 18 inputs at tt_1v20_27 and ss_1v08_m40) gives a code, with no
 operating-point failure; that sweep predates the comparator's release-offset mend. The mismatch runs of
-make mc are in doc/mc.md: buf_error at most 2.31 mV, comp_offset at most 11.4 uV and comp_step at most
-1.55 us over 40 samples at both slow corners, with one of the 80 comp_step samples left without a figure
-by its own secant search. Every short bench holds at the three crossings of doc/crossings.md. The
+make mc are in doc/mc.md: buf_error at most 2.31 mV, comp_offset at most 11.4 uV at TOP and comp_step
+at most 1.55 us over 40 samples at both slow corners, with one of the 80 comp_step samples left without
+a figure by its own secant search. Every short bench holds at the three crossings of doc/crossings.md. The
 decision levels on the model are printed by make levels, and doc/snr.md holds the SNR of a 0.2 V tone
 on the model. The datasheet is doc/datasheet.md.
 
 What stays open is the comparator's stored threshold. Gate tunnelling in its input pair moves TOP by
-up to 295 uV over a frame on the fast corner, so comp_hold is unmet and convert8 misses one code at
-ff_1v32_m40. An input of source followers on TOP and on a twin capacitor holds the threshold within
-35 uV at every point, but at Ct near 70 pF it misses the noise row. The notes Comparator threshold hold
+139 uV over comp_hold's input sequence at tt_1v20_27 and 295 uV on the fast corner. The drift grows
+with TOP's excursion, so it is larger after a full-scale sample. comp_hold is unmet and convert8
+misses one code at ff_1v32_m40. An input of source followers on TOP and on a twin capacitor holds the
+threshold within 35 uV at every point, but at Ct near 70 pF it misses the noise row. The notes Comparator threshold hold
 and Codes at the outer corners give every attempt. The same drift keeps the model from agreeing with
 the transistors in segments 0 and 1 at tt_1v20_27 and ff_1v32_m40, because it does not follow the
 residue linearly (note Model parameters from block simulations, with three recorded attempts).
