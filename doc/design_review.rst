@@ -204,7 +204,7 @@ fresh reviewer worked cases through the change.
      - The documents gave comparator noise, offset and resolve at TOP or from its autozero level, and
        comp_hold's drift as a bound.
      - degrades
-     - Each figure names where it is referred and its conditions.
+     - Each comparator figure is given at TOP and at the input with alpha, and with its conditions.
      - None; documents only.
 
 Minor, fixed in the plan: BUFO into 35 pF through a single switch leaf reaches 0.1% only after about

@@ -86,8 +86,9 @@ The arrays are drawn and extracted, every other block is simulated from its sche
 rows come from the real-number model on parameters taken from block simulations at the same corner and
 sample. The figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit cd5fac4,
 which ended in SIGNOFF OPEN for measeg (22 of 26 spec items passed, every failure on the list of open
-items). Margin is the distance to the limit at the worst corner, and rows on the list of open items are
-marked open.
+items). The clean-clone run of 53a1ea9 printed the same figures, and the comparator's figures at the
+input, with the alpha beside each, come from that run. Margin is the distance to the limit at the
+worst corner, and rows on the list of open items are marked open.
 
 | figure (row) | tt_1v20_27 | ss_1v08_m40 | ss_1v08_85 | ff_1v32_m40 | limit | worst margin |
 |---|---|---|---|---|---|---|
@@ -95,8 +96,8 @@ marked open.
 | convert8.lower_step_error (codes_lower) | 1 | 0 | 1 | 3 | 3 steps | 0 steps at ff_1v32_m40 |
 | convert8.idd_ua (supply_current) | 270 |  |  |  | 420 uA at tt | 150 uA |
 | edges6.wrong_codes (codes_major_edges) | 0 |  |  |  | 0 codes at tt | met |
-| comp_step.t_resolve_us (comp_resolve), 37 uV at TOP beyond its autozero level after a 0.3 V step held 2 us | 1.05 | 1.3 | 1.45 | 0.7 | 2.0 us | 0.55 us under these conditions, smaller in a conversion (below) |
-| comp_noise.vn_in_uv (comp_noise), referred to TOP |  |  | 12.5 |  | 16 uV at ss_1v08_85 | smaller at the bottom plates, where the compare-phase and gain-stage parts are larger by 1/alpha (below) |
+| comp_step.t_resolve_us (comp_resolve): 37 uV at TOP beyond its autozero level after a 0.3 V step held 2 us, about 37/alpha at the input | 1.05 (68 uV, alpha 0.545) | 1.3 (67 uV, alpha 0.552) | 1.45 (58 uV, alpha 0.635) | 0.7 (78 uV, alpha 0.474) | 2.0 us for 37 uV | 0.55 us at these overdrives; 37 uV at the input is not run (below) |
+| comp_noise.vn_in_uv (comp_noise) at TOP, and its parts referred to the input |  |  | 12.5 at TOP, 14.7 at the input (alpha 0.635) |  | 16 uV at ss_1v08_85 | 1.3 uV at the input |
 | buf_error.err_mv, worst of 40 samples (buf_error) |  | 2.07 | 2.31 |  | 6 mV | 3.7 mV |
 | buf_loop.pm_deg (buf_stability) | 80.2 | 77.7 | 80.5 | 78.6 | 60 deg | 17.7 deg |
 | az_loop.pm_deg (az_stability) | 86.5 | 93.2 | 80.2 | 89.5 | 60 deg | 20.2 deg |
@@ -111,31 +112,41 @@ marked open.
 | logic_flow.hold_slack_ns (logic_hold_slack) | 0.109 |  |  |  | 0 ns | 0.109 ns, slow and fast Liberty |
 | logic_flow.violations (logic_route) | 0 |  |  |  | 0 | met |
 | slew1.aperture_ns (sampling_instant, project) | 152 | 260 | 192 | 152 | within 648 ns | 388 ns |
-| comp_offset.offset_uv at TOP, worst of 40 samples (project) |  | 11.4 | 5.7 |  | 150 uV | 139 uV |
+| comp_offset.offset_uv, worst of 40 samples, at TOP and over each sample's alpha at the input (project) |  | 11.4 at TOP, 20.7 at the input (alpha 0.549) | 5.7 at TOP, 9.1 at the input (alpha 0.626) |  | 150 uV | 129 uV at the input |
 | buf_error.settle_us (buf_settle, project) | 0.76 | 1.30 | 1.11 | 0.47 | 2 us | 0.70 us |
-| comp_hold.drift_uv (comp_hold_corners, project) | 139 (open) | 49.7 | 56.8 (open) | 295 (open) | 50 uV | misses by 245 uV |
+| comp_hold.drift_uv at TOP, and about drift/alpha at the input (comp_hold_corners, project) | 139 (open), 256 (alpha 0.545) | 49.7, 90 (alpha 0.552) | 56.8 (open), 89 (alpha 0.635) | 295 (open), 623 (alpha 0.474) | 50 uV at TOP | misses by 245 uV at TOP |
 
-Three comparator figures are read at TOP. While the preamplifier is active, its Miller capacitance
-lets TOP follow a small step of the bottom plates, where the decision levels are counted, by only a
-fraction alpha of it (about 0.55, datasheet Limitations). comp_noise refers its compare-phase and
-gain-stage parts to TOP, so at the bottom plates those two parts are larger by 1/alpha and the noise
-margin is smaller than 16 minus 12.5 uV. The offset at the input is about twice comp_offset's.
+The comparator benches read TOP. While the preamplifier is active, its Miller capacitance lets TOP
+follow a small step of the bottom plates, which are the converter's input and where the decision
+levels are counted, by only a fraction alpha of it. Alpha is the segment array's share of all the
+capacitance on TOP with the comparator in its compare state (model_caps, extracted arrays, schematic
+comparator), printed by model_agree at each corner without mismatch and by model_levels for each
+mismatch sample. The figures at the input in the table above divide by it, from the same sign-off run
+of 53a1ea9, and so are estimates from schematic and extracted figures, not runs at the input:
 
-comp_step counts its 37 uV overdrive at TOP from the autozero level, on the side that the 0.3 V step
-crosses, after the step was held 2 us. In a conversion, 37 uV at the bottom plates after a step held
-for a whole slot is resolved more slowly, so the margin is smaller than the 0.55 us shown. The
-overdrive is counted from the comparator's threshold after the step, on the side that crosses it: a
-37 uV residue on the step's own side, counted from the autozero level, is decided wrongly at most
-corners, because the step moves the stored threshold (last paragraph).
+- comp_noise prints its parts at TOP at ss_1v08_85: compare phase 6.10 uV, frozen autozero charge
+  10.77 uV and gain stage 1.89 uV. The first and last are larger at the input by 1/alpha, and the
+  autozero charge is the same either way, so the noise at the input is 14.7 uV against 16 (10 for
+  the stretch row).
+- comp_offset at the input is each sample's offset over that sample's alpha.
+- comp_hold's drift at the input is about its drift at TOP over alpha; the sign-off run takes no
+  alpha at the three other ff points below, whose figures are at TOP only.
+- comp_step counts its 37 uV overdrive at TOP from the autozero level, on the side that the 0.3 V
+  step crosses, after the step was held 2 us, which is about 37/alpha at the input. At the input,
+  the overdrive is counted from the comparator's threshold after the step, on the side that crosses
+  it, and in a conversion the step is held for a whole slot. That case is slower and no project
+  bench runs it (signoff/pending), so the margin there is smaller than the 0.55 us shown. A
+  37 uV residue on the step's own side, counted from the autozero level, is decided wrongly at most
+  corners, because the step moves the stored threshold (last paragraph).
 
 The logic rows come from command benches that no analog corner bears on. The flow times its own slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
 
 On the fast corner moved to 85 C (project rows), convert8 gives 0 wrong upper codes and a lower step
 error of 1 at both 1.08 V and 1.32 V (met, 2 steps of margin), and comp_hold reads 249 and 265 uV; at
--40 C it reads 281 uV at 1.08 V and 295 uV at 1.32 V (all open). The 16 kHz stretch meets both code
-rows at the two slow corners (0 codes, 0 steps). The stretch noise row reads 12.5 uV at TOP, more
-at the bottom plates, against 10 uV and gates nothing.
+-40 C it reads 281 uV at 1.08 V and 295 uV at 1.32 V (all open, all at TOP). The 16 kHz stretch
+meets both code rows at the two slow corners (0 codes, 0 steps). The stretch noise row reads 12.5 uV at TOP, 14.7 uV
+at the input (alpha 0.635), against 10 uV and gates nothing.
 
 Each drawn array has its own configuration. Both pass DRC, LVS and their ratio row at the four corners
 on the extraction.
@@ -148,15 +159,15 @@ The sweep, mismatch and crossing records were made by the make targets above. Ev
 conversion sweep (doc/convert_sweep.md, 18 inputs at tt_1v20_27 and ss_1v08_m40) gives a code, with no
 operating-point failure; that sweep predates the comparator's release-offset mend. The mismatch runs of
 make mc are in doc/mc.md: buf_error at most 2.31 mV, comp_offset at most 11.4 uV at TOP and comp_step
-at most 1.55 us over 40 samples at both slow corners, with one of the 80 comp_step samples left without
-a figure by its own secant search. Every short bench holds at the three crossings of doc/crossings.md. The
+at most 1.55 us (37 uV at TOP, about 37/alpha at the input) over 40 samples at both slow corners,
+with one of the 80 comp_step samples left without a figure by its own secant search. Every short bench holds at the three crossings of doc/crossings.md. The
 decision levels on the model are printed by make levels, and doc/snr.md holds the SNR of a 0.2 V tone
 on the model. The datasheet is doc/datasheet.md.
 
 What stays open is the comparator's stored threshold. Gate tunnelling in its input pair moves TOP by
-139 uV over comp_hold's input sequence at tt_1v20_27 and 295 uV on the fast corner. The drift grows
-with TOP's excursion, so it is larger after a full-scale sample. comp_hold is unmet and convert8
-misses one code at ff_1v32_m40. An input of source followers on TOP and on a twin capacitor holds the
+139 uV over comp_hold's input sequence at tt_1v20_27 and 295 uV on the fast corner, about 256 and
+623 uV at the input (alpha 0.545 and 0.474). The drift grows with TOP's excursion, so it is larger
+after a full-scale sample. comp_hold is unmet and convert8 misses one code at ff_1v32_m40. An input of source followers on TOP and on a twin capacitor holds the
 threshold within 35 uV at every point, but at Ct near 70 pF it misses the noise row. The notes Comparator threshold hold
 and Codes at the outer corners give every attempt. The same drift keeps the model from agreeing with
 the transistors in segments 0 and 1 at tt_1v20_27 and ff_1v32_m40, because it does not follow the

@@ -66,11 +66,11 @@ block simulations at the same corner and sample.
 | wrong codes at the segment starts 5, 6, 7 | six inputs a quarter step from each start | 0 | 0 | tt_1v20_27 | met | extracted |
 | codes fast and hot | ff, 85 C, 1.08 and 1.32 V | 0 codes, 3 steps | 0 codes, 1 step | both | 2 steps | extracted |
 | sampling instant | ramp at 6.4 V/ms through VCM | within 648 ns | 260 ns | ss_1v08_m40 | 388 ns | extracted |
-| comparator resolve | 37 uV at TOP beyond its autozero level, after a 0.3 V step held 2 us | at most 2.0 us | 1.45 us | ss_1v08_85 | 0.55 us under this condition, smaller in a conversion (Limitations) | schematic |
+| comparator resolve | 37 uV at TOP beyond its autozero level, about 37/alpha (58 to 78 uV) at the input, after a 0.3 V step held 2 us | at most 2.0 us for 37 uV | 1.45 us | ss_1v08_85, 58 uV at the input (alpha 0.635) | 0.55 us at this overdrive; 37 uV at the input is not run (Limitations) | schematic |
 | comparator resolve, mismatch | the same, 40 samples, slow corners | at most 2.0 us | 1.55 us (1 sample failed to simulate) | ss_1v08_85 | 0.45 us | schematic |
-| comparator noise | .noise estimate, 1.08 V, 85 C | at most 16 uV rms | 12.5 uV referred to TOP | ss_1v08_85 | smaller at the bottom plates, where the compare-phase and gain-stage parts are larger by 1/alpha (Limitations) | schematic |
-| comparator offset after autozero | 40 samples, slow corners | at most 150 uV | 11.4 uV at TOP | ss_1v08_m40 | 139 uV | schematic |
-| threshold hold over a frame | comp_hold's input sequence, four corners | target 50 uV | 295 uV (open) | ff_1v32_m40 | misses by 245 uV | schematic |
+| comparator noise | .noise estimate, 1.08 V, 85 C | at most 16 uV rms | 12.5 uV at TOP, 14.7 uV at the input (alpha 0.635) | ss_1v08_85 | 1.3 uV at the input | schematic |
+| comparator offset after autozero | 40 samples, slow corners | at most 150 uV | 11.4 uV at TOP, 20.7 uV at the input (alpha 0.549) | ss_1v08_m40 | 129 uV at the input | schematic |
+| threshold hold over a frame | comp_hold's input sequence, four corners | target 50 uV at TOP | 295 uV at TOP (open), about 623 uV at the input (alpha 0.474) | ff_1v32_m40 | misses by 245 uV at TOP | schematic |
 | buffer error, offset and gain | 40 samples, slow corners | at most 6 mV | 2.31 mV | ss_1v08_85 | 3.7 mV | schematic |
 | buffer settling into CX128 | 0.1% of the largest step | at most 2 us | 1.30 us | ss_1v08_m40 | 0.70 us | schematic |
 | phase margin, buffer loop | four corners | at least 60 deg | 77.7 deg | ss_1v08_m40 | 17.7 deg | schematic |
@@ -88,8 +88,9 @@ block simulations at the same corner and sample.
 
 All figures are from the whole `signoff run` of `.ci/run` on a clean clone of commit cd5fac4, except the
 mismatch resolve time (make mc, doc/mc.md) and the SNR (make snr, doc/snr.md, on the parameters that
-make levels takes at ss_1v08_m40). The 16 kHz row and the 10 uV noise row (12.5 uV at TOP, more at
-the bottom plates) are stretch rows and gate nothing.
+make levels takes at ss_1v08_m40). The clean-clone run of 53a1ea9 printed the same figures, and the
+comparator's figures at the input, with alpha, come from that run (Limitations). The 16 kHz row and
+the 10 uV noise row (12.5 uV at TOP, 14.7 uV at the input) are stretch rows and gate nothing.
 
 The corners are tt_1v20_27 (typical, 1.2 V, 27 C), ss_1v08_m40 and ss_1v08_85 (slow, 1.08 V) and
 ff_1v32_m40 (fast, 1.32 V, -40 C). Mismatch rows take the 40 fixed-seed samples at both slow corners.
@@ -119,25 +120,32 @@ The drawn arrays, segment array (left) and step array (right), with their dummy 
 ## Limitations
 
 - The comparator's stored threshold drifts while TOP holds, mostly from gate tunnelling in the
-  preamplifier's input pair: by 139 uV over comp_hold's input sequence at the typical corner and
-  295 uV on the fast corner (comp_hold, schematic, run of cd5fac4). The drift grows with TOP's
-  excursion, so it is larger after a full-scale sample. The project's 50 uV hold target is not
-  met, and on the fast corner at -40 C one of the eight test inputs codes one step low. The notes
-  Comparator threshold hold and Codes at the outer corners give every attempt.
+  preamplifier's input pair: by 139 uV at TOP over comp_hold's input sequence at the typical corner
+  and 295 uV on the fast corner (comp_hold, schematic, run of cd5fac4), about 256 and 623 uV at the
+  input (alpha 0.545 and 0.474, run of 53a1ea9). The drift grows with TOP's excursion, so it is
+  larger after a full-scale sample. The project's 50 uV hold target is not met, and on the fast
+  corner at -40 C one of the eight test inputs codes one step low. The notes Comparator threshold
+  hold and Codes at the outer corners give every attempt.
 - With the preamplifier active, the input pair's gate-drain capacitance times its gain puts about
-  60 pF more on TOP, so a small residue of the bottom plates reaches TOP at a fraction alpha of its
-  size, about 0.55, rather than the 0.96 that a large step sees (model_caps inside make levels at
-  ss_1v08_m40, and comp_step at tt_1v20_27, both with the extracted arrays). The common offset
-  referred to the input is therefore about twice the comparator's own offset at TOP (note Model
-  parameters from block simulations). For the same reason comp_noise, which refers its compare-phase
-  and gain-stage parts to TOP, gives less noise than the bottom plates see, where the decision
-  levels are counted: those two parts are larger there by 1/alpha, so the noise margin is smaller
-  than 16 minus 12.5 uV.
+  60 pF more on TOP, so a small residue of the bottom plates, the converter's input, reaches TOP at
+  a fraction alpha of its size rather than the 0.96 that a large step sees (comp_step at
+  tt_1v20_27). Alpha is the segment array's share of the capacitance on TOP with the comparator in
+  its compare state (model_caps, extracted arrays, schematic comparator): 0.545 at tt_1v20_27,
+  0.552 at ss_1v08_m40, 0.635 at ss_1v08_85 and 0.474 at ff_1v32_m40 (model_agree, run of 53a1ea9),
+  and 0.535 to 0.565 and 0.622 to 0.645 over the 40 samples of the two slow corners (model_levels,
+  the same run). The comparator benches read TOP, so each figure at the input in the table is an estimate
+  from the same run, not a run at the input. The offset at the input is each sample's comp_offset
+  over that sample's alpha. comp_noise prints its parts at TOP at ss_1v08_85: compare phase
+  6.10 uV, frozen autozero charge 10.77 uV and gain stage 1.89 uV. The first and last are larger at
+  the input by 1/alpha and the autozero charge is the same either way, so the noise at the input
+  is 14.7 uV. The common offset of the model rows is referred to the input already (note Model
+  parameters from block simulations).
 - comp_step counts its 37 uV overdrive at TOP from the autozero level, on the side that the 0.3 V
-  step crosses, after the step was held 2 us. In a conversion, 37 uV at the bottom plates after a
-  step held for a whole slot is resolved more slowly, so the margin is smaller than the 0.55 us
-  shown. The overdrive is counted from the comparator's threshold after the step, on the side that
-  crosses it: a 37 uV residue on the step's own side, counted from the autozero level, is decided
+  step crosses, after the step was held 2 us, which is about 37/alpha at the input. At the input,
+  the overdrive is counted from the comparator's threshold after the step, on the side that
+  crosses it, and in a conversion the step is held for a whole slot. That case is resolved more
+  slowly and no project bench runs it (listed as open), so the margin is smaller than the 0.55 us
+  shown. A 37 uV residue on the step's own side, counted from the autozero level, is decided
   wrongly at most corners, because of the drift in the first item.
 - The model agrees with the transistors within a quarter step in segments 2 to 7 but not in
   segments 0 and 1 at tt_1v20_27 and ff_1v32_m40, where the drift above is a large part of a step
