@@ -158,17 +158,18 @@ the same run, and the planted faults of measeg (five) were all caught.
 The sweep, mismatch and crossing records were made by the make targets above. Every input of the
 conversion sweep (doc/convert_sweep.md, 18 inputs at tt_1v20_27 and ss_1v08_m40) gives a code, with no
 operating-point failure; that sweep predates the comparator's release-offset mend. The mismatch runs of
-make mc are in doc/mc.md: buf_error at most 2.31 mV, comp_offset at most 11.4 uV at TOP and comp_step
-at most 1.55 us (37 uV at TOP, about 37/alpha at the input) over 40 samples at both slow corners,
-with one of the 80 comp_step samples left without a figure by its own secant search. Every short bench holds at the three crossings of doc/crossings.md. The
-decision levels on the model are printed by make levels, and doc/snr.md holds the SNR of a 0.2 V tone
-on the model. The datasheet is doc/datasheet.md.
+make mc are in doc/mc.md: buf_error at most 2.31 mV, comp_offset at most 11.4 uV at TOP (the same
+worst samples as the sign-off row, 20.7 uV at the input) and comp_step at most 1.55 us (37 uV at TOP,
+about 37/alpha at the input) over 40 samples at both slow corners, with one of the 80 comp_step
+samples left without a figure by its own secant search. Every short bench holds at the three
+crossings of doc/crossings.md. The decision levels on the model are printed by make levels, and
+doc/snr.md holds the SNR of a 0.2 V tone on the model. The datasheet is doc/datasheet.md.
 
-What stays open is the comparator's stored threshold. Gate tunnelling in its input pair moves TOP by
-139 uV over comp_hold's input sequence at tt_1v20_27 and 295 uV on the fast corner, about 256 and
-623 uV at the input (alpha 0.545 and 0.474). The drift grows with TOP's excursion, so it is larger
-after a full-scale sample. comp_hold is unmet and convert8 misses one code at ff_1v32_m40. An input of source followers on TOP and on a twin capacitor holds the
-threshold within 35 uV at every point, but at Ct near 70 pF it misses the noise row. The notes Comparator threshold hold
-and Codes at the outer corners give every attempt. The same drift keeps the model from agreeing with
+What stays open is the comparator's stored threshold. Gate tunnelling in its input pair moves it by
+the comp_hold figures of the table, over comp_hold's input sequence. The drift grows with TOP's
+excursion, so it is larger after a full-scale sample. comp_hold is unmet and convert8 misses one code
+at ff_1v32_m40. An input of source followers on TOP and on a twin capacitor holds the threshold within
+35 uV (at TOP) at every point, but at Ct near 70 pF it misses the noise row. The notes Comparator
+threshold hold and Codes at the outer corners give every attempt. The same drift keeps the model from agreeing with
 the transistors in segments 0 and 1 at tt_1v20_27 and ff_1v32_m40, because it does not follow the
 residue linearly (note Model parameters from block simulations, with three recorded attempts).

@@ -133,8 +133,8 @@ The drawn arrays, segment array (left) and step array (right), with their dummy 
   its compare state (model_caps, extracted arrays, schematic comparator): 0.545 at tt_1v20_27,
   0.552 at ss_1v08_m40, 0.635 at ss_1v08_85 and 0.474 at ff_1v32_m40 (model_agree, run of 53a1ea9),
   and 0.535 to 0.565 and 0.622 to 0.645 over the 40 samples of the two slow corners (model_levels,
-  the same run). The comparator benches read TOP, so each figure at the input in the table is an estimate
-  from the same run, not a run at the input. The offset at the input is each sample's comp_offset
+  the same run). The comparator benches read TOP, so each figure at the input in the table is an
+  estimate from the same run, not a run at the input. The offset at the input is each sample's comp_offset
   over that sample's alpha. comp_noise prints its parts at TOP at ss_1v08_85: compare phase
   6.10 uV, frozen autozero charge 10.77 uV and gain stage 1.89 uV. The first and last are larger at
   the input by 1/alpha and the autozero charge is the same either way, so the noise at the input
@@ -150,6 +150,9 @@ The drawn arrays, segment array (left) and step array (right), with their dummy 
 - The model agrees with the transistors within a quarter step in segments 2 to 7 but not in
   segments 0 and 1 at tt_1v20_27 and ff_1v32_m40, where the drift above is a large part of a step
   (model_agree in the run of cd5fac4, model against extracted).
+- The model's comparator noise term is 0 in every sign-off run, and model_levels also leaves its hold
+  terms at 0, so the model rows leave out the comparator's noise and, in the level rows, its drift.
+  Both are on the list of open items.
 - The sequencer's routed block meets timing and routing checks but is not metal-filled, so the kit's
   density rules are met only at chip level.
 - Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
